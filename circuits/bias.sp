@@ -1,6 +1,6 @@
 * Bias, references and supply headers
 
-.subckt bias iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac ib_mix ib_ota ib_qnt ib_dac vcm vicm
+.subckt bias iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm
 
 * always-on inverter for pdb
 XMIP pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u          ; static, long L for low leakage
@@ -12,6 +12,7 @@ XHMIX vdd_mix pd vdd vdd sg13_lv_pmos w=960u l=0.5u ng=96   ; ehmix, 1.2 mA
 XHOTA vdd_ota pd vdd vdd sg13_lv_pmos w=960u l=0.5u ng=96   ; ota, up to 1.2 mA
 XHQNT vdd_qnt pd vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24   ; quantizer, 0.2 mA mean
 XHDAC vdd_dac pd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4     ; dac, 30 uA
+XHDIG vdd_dig pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2    ; pointer logic, its leakage cut in power-down
 XHB vdd_b pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8         ; this block, 100 uA
 
 * rail decoupling

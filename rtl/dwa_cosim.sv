@@ -8,9 +8,14 @@ module dwa_cosim (
   output logic [2:0] out
 );
 
+  // Hold reset for the first nanosecond. A loop deck starts from a defined
+  // state with pd low, where the macro's power-down would have reset the pointer.
+  logic power_on_n = 1'b0;
+  initial #1 power_on_n = 1'b1;
+
   dwa_pointer pointer (
     .clk   (in[4]),
-    .rst_n (in[3]),
+    .rst_n (in[3] & power_on_n),
     .therm (in[2:0]),
     .sel   (out)
   );

@@ -1,5 +1,7 @@
 // Data-weighted-averaging pointer
 
+`timescale 1ns / 1ps
+
 module dwa_pointer (
   input  logic       clk,
   input  logic       rst_n,

@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Loop bench of the whole macro"""
+
+import argparse
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+PERIOD = 40e-9
+SETTLE = 32
+COUNT = 128
+FULL_SCALE = 0.125
+STEP_DIFF = 0.2
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LEVELS = ("circuits/ehmix.sp", "circuits/integrator.sp", "circuits/quantizer.sp", "circuits/ottava.sp",
+          "benches/dwa_pointer_cosim.sp")
+LEAVES = ("bias", "comparator", "ota", "strongarm", "dac")
+PROBES = ["v(q0)", "v(q1)", "v(q2)", "v(xdut.clk)", "v(xdut.clk_b)", "v(xdut.intp)", "v(xdut.intn)",
+          "v(xdut.xdac.xunit0.seld)", "v(xdut.xdac.xunit1.seld)", "v(xdut.xdac.xunit2.seld)",
+          "i(vsupply)", "i(viref)", "v(iref)"]
+
+DECK = """* ottava loop, {tone} mV in-phase tone
+.include {header}
+.include {netlist}
+{levels}
+.param rf_mv={tone} leak_mv={leak} pd_level=0 pd_release=1u
+.include {root}/benches/pins.sp
+Xdut vdd 0 rf_p rf_n lo_p lo_n iref pd q0 q1 q2 clk_out ottava
+Cpin0 q0 0 50f
+Cpin1 q1 0 50f
+Cpin2 q2 0 50f
+Cpinclk clk_out 0 500f
+
+* start at zero differential and at the common modes
+.ic v(xdut.intp)={{vdd/2}} v(xdut.intn)={{vdd/2}} v(xdut.vgp)={{0.55*vdd}} v(xdut.vgn)={{0.55*vdd}}
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {probes}
+tran {step} {stop}
+wrdata {table} {probes}
+.endc
+.end
+"""
+
+
+def typical_header(folder):
+    """Model header of the typical corner, for runs outside sign-off."""
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+    lines = ["* tt"]
+    for library, section in (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
+                             ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+                             ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")):
+        lines.append(f".lib {models}/models/{library} {section}")
+    lines += [".temp 27", ".param vdd=1.2", ""]
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines))
+    cells = folder / "cells.spice"
+    cells.write_text("".join((ROOT / "circuits" / f"{leaf}.sp").read_text() for leaf in LEAVES))
+    init = [f"osdi {path}" for path in sorted((models / "osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1"] + init) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return header, cells
+
+
+def write_deck(folder, header, netlist, tone, leak, step, cycles):
+    levels = []
+    for level in LEVELS:
+        text = (ROOT / level).read_text().replace("$ROOT", str(ROOT))
+        levels.append(text)
+    table = folder / "loop.txt"
+    deck = DECK.format(tone=tone, leak=leak, header=header, netlist=netlist, levels="\n".join(levels),
+                       root=ROOT, probes=" ".join(PROBES), step=step,
+                       stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table)
+    path = folder / "loop.sp"
+    path.write_text(deck)
+    return path, table
+
+
+def simulate(deck):
+    """Run ngspice on one deck; return its CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(deck.with_suffix(".log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = deck.with_suffix(".log").read_text(errors="replace")
+    if status != 0 or "error" in text.lower().replace("errors: 0", ""):
+        sys.exit(f"ngspice failed on {deck} (exit {status}); see {deck.with_suffix('.log')}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def analyse(table, vdd):
+    """Codes, mean, delay, power and integrator state of one run."""
+    data = measure.read_table(table, PROBES)
+    time = data["time"]
+    half = vdd / 2
+    sampling = measure.crossings(time, data["v(xdut.clk)"], half, rising=True)
+    register = measure.crossings(time, data["v(xdut.clk_b)"], half, rising=True)
+    register = register[register > sampling[0]]
+    bits = [data["v(q0)"], data["v(q1)"], data["v(q2)"]]
+    codes = measure.codes_at(time, bits, register, half)
+    kept = measure.window(codes, SETTLE, COUNT)
+    start, stop = register[SETTLE], register[SETTLE + COUNT] if len(register) > SETTLE + COUNT else None
+    if stop is None:
+        raise measure.MeasureError("the record ends before the window's last register edge")
+    switching = []
+    for unit in range(3):
+        node = data[f"v(xdut.xdac.xunit{unit}.seld)"]
+        switching += list(measure.crossings(time, node, half, True)) + list(measure.crossings(time, node, half, False))
+    delay = measure.worst_delay(sampling, switching)
+    differential = data["v(xdut.intp)"] - data["v(xdut.intn)"]
+    dv_start, dv_end = measure.sample(time, differential, [start, stop])
+    power = measure.average(time, -data["i(vsupply)"] * vdd + data["i(viref)"] * data["v(iref)"], start, stop)
+    return {
+        "codes": codes,
+        "mean": measure.mean_fs(kept),
+        "settle": measure.settle_cycle(codes),
+        "delay": delay,
+        "power": power,
+        "corrected": measure.corrected_mean(measure.mean_fs(kept), dv_start, dv_end, COUNT, STEP_DIFF),
+        "time": time,
+        "differential": differential,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tones", type=float, nargs="+", default=[0.0, 50.0, 100.0], help="in-phase mV peak")
+    parser.add_argument("--leak", type=float, default=0.0, help="LO-frequency leak on the RF port, mV peak")
+    parser.add_argument("--figures", default="loop", choices=["loop", "leak", "offset", "mean"])
+    parser.add_argument("--step", default="0.2n", help="transient step limit")
+    parser.add_argument("--plot", help="PNG of the integrator output and codes of the last tone")
+    arguments = parser.parse_args()
+
+    if "SIGNOFF_DIR" in os.environ:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        folder = ROOT / "build" / "loop"
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = typical_header(folder)
+        vdd = 1.2
+
+    results = {}
+    for tone in arguments.tones:
+        name = f"{tone:g}".replace(".", "p")
+        run = folder / f"tone_{name}"
+        run.mkdir(parents=True, exist_ok=True)
+        print(f"loop: {tone:g} mV tone, {arguments.leak:g} mV leak, step {arguments.step}", flush=True)
+        deck, table = write_deck(run, header, netlist, tone, arguments.leak, arguments.step, SETTLE + COUNT + 1)
+        cpu = simulate(deck)
+        result = analyse(table, vdd)
+        result["cpu"] = cpu
+        results[tone] = result
+        print(f"loop: mean {result['mean']:+.4f} of full scale, corrected {result['corrected']:+.4f}, "
+              f"leaves the end codes at cycle {result['settle']}, {cpu:.0f} CPU seconds", flush=True)
+        print(f"cpu_s_{name} = {cpu:.1f}")
+        print(f"mean_fs_{name} = {result['mean']:.5f}")
+        print(f"settle_cycle_{name} = {result['settle']}")
+
+    if arguments.figures == "loop":
+        ordered = sorted(results)
+        print(f"monotonic = {measure.monotonic([results[tone]['mean'] for tone in ordered])}")
+        if 50.0 in results and 100.0 in results:
+            ratio = measure.slope_ratio(results[50.0]["mean"], results[100.0]["mean"], 0.05, 0.1, FULL_SCALE)
+            print(f"slope_ratio = {ratio:.4f}")
+        print(f"delay_ns = {max(result['delay'] for result in results.values()) * 1e9:.3f}")
+        print(f"power_mw = {max(result['power'] for result in results.values()) * 1e3:.4f}")
+    elif arguments.figures == "leak":
+        print(f"mean_fs = {results[arguments.tones[0]]['mean']:.5f}")
+    elif arguments.figures == "offset":
+        print(f"offset_mv = {results[arguments.tones[0]]['corrected'] * FULL_SCALE * 1e3:.4f}")
+
+    if arguments.plot:
+        plot(results[arguments.tones[-1]], arguments.tones[-1], arguments.plot)
+
+
+def plot(result, tone, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=False)
+    upper.plot(result["time"] * 1e6, result["differential"] * 1e3, linewidth=0.6)
+    upper.set_ylabel("intp - intn (mV)")
+    upper.set_xlabel("time (us)")
+    lower.step(range(len(result["codes"])), result["codes"], where="post", linewidth=0.8)
+    lower.axvline(SETTLE, color="grey", linestyle=":")
+    lower.set_ylabel("code")
+    lower.set_xlabel(f"cycle (mean {result['mean']:+.3f} of full scale after {SETTLE})")
+    figure.suptitle(f"Typical loop, {tone:g} mV in-phase tone (schematic)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"loop: plot written to {path}")
+
+
+if __name__ == "__main__":
+    main()
