@@ -1,0 +1,64 @@
+H-bridge noise into held virtual grounds
+.include $ROOT/circuits/ehmix.sp
+
+* Both bridges sit in the mixer and share its bias, so the figure covers the pair,
+* one bridge pushing into each virtual ground as between LO crossings.
+.param state=1 vicm={0.55*vdd}
+
+* supply behind the header resistance
+vsup sup 0 {vdd}
+rheader sup vdd 5
+cdecouple vdd 0 2n
+
+* bias block stand-in, 10 uA with 10 Mohm compliance
+ibias 0 ibias 10u
+rbias ibias 0 10meg
+vpd pd 0 0 ac 1
+
+* LO held at its peak, which sets comparator A high in state 1 and low in state 0
+vlop lop_src 0 {0.8 + 0.25*(2*state - 1)}
+vlon lon_src 0 {0.8 - 0.25*(2*state - 1)}
+rlop lop_src lo_p 50
+rlon lon_src lo_n 50
+vrfp rfp_src 0 0.8
+vrfn rfn_src 0 0.8
+rrfp rfp_src rf_p 50
+rrfn rfn_src rf_n 50
+
+* integrator stand-in, virtual grounds held at vicm
+vvgp vgp 0 {vicm}
+vvgn vgn 0 {vicm}
+
+* input common-mode loop stand-in, one sink unit on 10 uA
+isink 0 vsink 10u
+xmsink vsink vsink 0 0 sg13_lv_nmos w=2u l=2u
+
+xdut rf_p rf_n lo_p lo_n vgp vgn vsink ibias pd vdd 0 ehmix
+
+* differential current into vgp as a voltage, 1 V per A
+hout iout 0 poly(2) vvgp vvgn 0 0.5 -0.5
+rout iout 0 1g
+
+.control
+set num_threads=1
+
+* integrate 10 Hz to 125 kHz in each state
+let k = 0
+while k < 2
+  alterparam state = $&k
+  reset
+  op
+  let iq = (i(vvgp) - i(vvgn))/2*1e6
+  echo "static_current_ua_state$&k = $&iq"
+  noise v(iout) vpd dec 20 10 125k
+  setplot noise2
+  let rms = onoise_total*1e9
+  echo "noise_na_state$&k = $&rms"
+  setplot noise1
+  let nd = onoise_spectrum[0]*1e12
+  echo "density_pa_10hz_state$&k = $&nd"
+  destroy all
+  let k = k + 1
+end
+.endc
+.end
