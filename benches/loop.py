@@ -39,9 +39,12 @@ Cpinclk clk_out 0 500f
 * start at zero differential and at the common modes
 .ic v(xdut.intp)={{vdd/2}} v(xdut.intn)={{vdd/2}} v(xdut.vgp)={{0.55*vdd}} v(xdut.vgn)={{0.55*vdd}}
 
-.option method=gear reltol=1e-4
+.option method={method} klu
 .control
 set num_threads=1
+
+* Keep ngspice's usual truncation tolerance, which the co-simulation bridges would cut to 1.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save {probes}
@@ -71,7 +74,7 @@ def typical_header(folder):
     return header, cells
 
 
-def write_deck(folder, header, netlist, tone, leak, step, cycles):
+def write_deck(folder, header, netlist, tone, leak, step, method, cycles):
     levels = []
     for level in LEVELS:
         text = (ROOT / level).read_text().replace("$ROOT", str(ROOT))
@@ -79,7 +82,7 @@ def write_deck(folder, header, netlist, tone, leak, step, cycles):
     table = folder / "loop.txt"
     deck = DECK.format(tone=tone, leak=leak, header=header, netlist=netlist, levels="\n".join(levels),
                        root=ROOT, probes=" ".join(PROBES), step=step,
-                       stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table)
+                       stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method)
     path = folder / "loop.sp"
     path.write_text(deck)
     return path, table
@@ -137,7 +140,9 @@ def main():
     parser.add_argument("--tones", type=float, nargs="+", default=[0.0, 50.0, 100.0], help="in-phase mV peak")
     parser.add_argument("--leak", type=float, default=0.0, help="LO-frequency leak on the RF port, mV peak")
     parser.add_argument("--figures", default="loop", choices=["loop", "leak", "offset", "mean"])
-    parser.add_argument("--step", default="0.2n", help="transient step limit")
+    parser.add_argument("--step", default="0.5n", help="transient step limit")
+    parser.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method")
+    parser.add_argument("--folder", help="run folder outside sign-off (default build/loop)")
     parser.add_argument("--plot", help="PNG of the integrator output and codes of the last tone")
     arguments = parser.parse_args()
 
@@ -147,7 +152,7 @@ def main():
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
-        folder = ROOT / "build" / "loop"
+        folder = pathlib.Path(arguments.folder).resolve() if arguments.folder else ROOT / "build" / "loop"
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist = typical_header(folder)
         vdd = 1.2
@@ -157,8 +162,10 @@ def main():
         name = f"{tone:g}".replace(".", "p")
         run = folder / f"tone_{name}"
         run.mkdir(parents=True, exist_ok=True)
-        print(f"loop: {tone:g} mV tone, {arguments.leak:g} mV leak, step {arguments.step}", flush=True)
-        deck, table = write_deck(run, header, netlist, tone, arguments.leak, arguments.step, SETTLE + COUNT + 1)
+        print(f"loop: {tone:g} mV tone, {arguments.leak:g} mV leak, step {arguments.step}, {arguments.method}",
+              flush=True)
+        deck, table = write_deck(run, header, netlist, tone, arguments.leak, arguments.step, arguments.method,
+                                 SETTLE + COUNT + 1)
         cpu = simulate(deck)
         result = analyse(table, vdd)
         result["cpu"] = cpu

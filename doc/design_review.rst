@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. Each finding below was
+worked as a concrete case, the plan was changed where it held, and no limit of the specification was
+eased. The right-hand column names the bench or run in this repository that covers the case, and
+says where that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The RF pair is compressed when the duty cycle is decided, because an in-phase tone peaks at
+       every LO zero crossing. An undegenerated pair gives a slope ratio of 0.90 to 0.97 and HD3 of
+       -41 to -50 dBc at -4 dBFS.
+     - serious
+     - RF and LO are summed in a passive rsil network ahead of each comparator, so no active stage
+       sees the RF peak before the limiting comparator.
+     - ``ehmix`` bench (in-phase sweep 0 to 125 mV, slope and cubic term) at every corner, and
+       ``loop.slope_ratio`` at tt.
+   * - R2
+     - Resistors from the virtual grounds to a reference make the integrator lossy (about 0 dB of
+       loop gain at 1 kHz), turn OTA offset into input current and move the common mode by 245 mV for
+       a 1 % bridge imbalance.
+     - serious
+     - No resistive path between vgp and vgn. The OTA's input common-mode loop senses the virtual
+       grounds through gates and trims every H-bridge sink through ``vsink``.
+     - ``ota`` bench with each loop broken (``icm_pm_deg``, ``cm_pm_deg``), and the ``wake`` bench.
+   * - R3
+     - The offset budget had no margin. Static steering sources of 98 uA a side add 2.5 to 7.8 mV,
+       and a design with a true sigma of 2.95 mV fails 20 seeds about half the time.
+     - serious
+     - H-bridge steering for the mixer and the DAC, comparators at 0.35 mV sigma at the summing
+       node, and the offset bench's mean corrected by the integrator state.
+     - ``offset`` bench, 20 seeds at tt, with every device's mismatch, and the comparator offset
+       bench on the same seeds.
+   * - R4
+     - The quantization error is tonal: with k = 1 and T/2 of delay the worst of 11 tones at -4 dBFS
+       gives 56.3 dB from quantization alone.
+     - serious
+     - Quantizer gain k = 1.5, with the ladder current taken from the DAC's reference so that k
+       follows 1/(RC).
+     - ``quantizer`` bench prints the threshold spacing and k at every corner. The model bench is
+       not built yet.
+   * - R5
+     - The thermal budget left out the H-bridge sources, whose noise enters at full strength.
+     - serious
+     - I_u, I_mix and C_int scaled by 1.6 together, and the term carried into the noise estimate.
+     - ``hbridge_noise`` run: .noise of one mixer H-bridge in each state, integrated over 125 kHz.
+   * - R6
+     - The 128-code mean is off by up to 0.8 % of full scale from the integrator's start and end
+       states.
+     - moderate
+     - Design for 4.5 ps of comparator asymmetry and a typical slope within 2 % of the design
+       slope. The locked rows keep the raw mean.
+     - ``loop`` and ``leak`` benches. The model runs over many start states are not built yet.
+   * - R7
+     - Loop decks that start with the integrator on a rail spend up to 70 cycles leaving it, past
+       the 32 settling cycles.
+     - moderate
+     - Every loop deck starts from ``.ic`` at zero differential and at the common modes, with the
+       pointer reset, and prints the cycle at which the code leaves the end codes.
+     - ``loop`` bench (``settle_cycle_*``).
+   * - R8
+     - The CPU budget was unmeasured.
+     - moderate
+     - The offset bench divides by the design slope. Each bench prints its CPU time.
+     - ``cpu_s*`` figures of every bench in the CI log.
+   * - R9
+     - The mixer's edge charge of 240 fC a crossing at full scale pushes the H-bridges out of
+       saturation on small virtual-ground capacitors at 1.08 V.
+     - serious
+     - About 2 pF of cap_cmim on each virtual ground.
+     - ``ehmix`` bench with the integrator as load prints the steering devices' margin at the bump
+       (``sat_margin_mv``) at ss_cold.
+   * - R10
+     - At ff and 85 C an sg13_lv NMOS leaks about 257 nA for 10 um at L 0.5 um, so gating gates
+       alone leaves the power-down current far above 2 uA.
+     - serious
+     - An sg13_lv PMOS header of L 0.5 um cuts each block's supply in power-down.
+     - ``wake`` bench: ``pd_current_ua`` at ff_hot and ``cm_error_mv`` at every corner.
+   * - S1
+     - I_u and I_mix are bridge currents, so one code step moves each integrator output by
+       2 I_u T / C_int = 100 mV, which is 200 mV differential. Against thresholds 67 mV apart k is 3,
+       and the loop cycles 3, 3, 0, 0 with the integrator swinging by 300 mV while the mean still
+       reads correctly.
+     - serious
+     - Thresholds at -133, 0 and +133 mV differential, and I_u and I_mix stated as bridge
+       currents.
+     - ``quantizer`` bench (``k_ratio`` at every corner).
+   * - S2
+     - The power-down current row leaves out the pointer logic's leakage, because the co-simulated
+       pointer draws no supply current. Its cells could add 0.4 to 1.2 uA at ff and 85 C.
+     - serious
+     - The pointer sits behind its own header (``vdd_dig`` in the bias block).
+     - Not built yet: the pointer's synthesised netlist in power-down at ff_hot waits for the flow,
+       and stands in signoff/pending.
