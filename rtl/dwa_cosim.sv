@@ -8,10 +8,14 @@ module dwa_cosim (
   output logic [2:0] out
 );
 
-  // Hold reset for the first nanosecond. A loop deck starts from a defined
+  // Pulse reset during the first nanosecond. A loop deck starts from a defined
   // state with pd low, where the macro's power-down would have reset the pointer.
-  logic power_on_n = 1'b0;
-  initial #1 power_on_n = 1'b1;
+  // The pulse starts high so that the register sees a falling edge.
+  logic power_on_n = 1'b1;
+  initial begin
+    #0.1 power_on_n = 1'b0;
+    #0.9 power_on_n = 1'b1;
+  end
 
   dwa_pointer pointer (
     .clk   (in[4]),

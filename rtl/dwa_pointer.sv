@@ -15,6 +15,7 @@ module dwa_pointer (
   logic [2:0] mask;
   logic [2:0] rotated;
   logic [2:0] sum;
+  logic [2:0] wrapped;
   logic [1:0] next_pointer;
 
   // count ones, bubbles included
@@ -30,7 +31,8 @@ module dwa_pointer (
 
   // advance modulo 3
   assign sum = {1'b0, start} + {1'b0, count};
-  assign next_pointer = (sum >= 3'd3) ? 2'(sum - 3'd3) : sum[1:0];
+  assign wrapped = sum - 3'd3;
+  assign next_pointer = (sum >= 3'd3) ? wrapped[1:0] : sum[1:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
