@@ -4,7 +4,6 @@
 import argparse
 import os
 import pathlib
-import resource
 import subprocess
 import sys
 
@@ -88,17 +87,23 @@ def write_deck(folder, header, netlist, tone, leak, step, method, cycles):
     return path, table
 
 
-def simulate(deck):
-    """Run ngspice on one deck; return its CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(deck.with_suffix(".log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+def start(deck):
+    """Start ngspice on one deck."""
+    log = open(deck.with_suffix(".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, deck):
+    """Wait for one run; return its CPU seconds, or stop on a failed run."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = deck.with_suffix(".log").read_text(errors="replace")
-    if status != 0 or "error" in text.lower().replace("errors: 0", ""):
-        sys.exit(f"ngspice failed on {deck} (exit {status}); see {deck.with_suffix('.log')}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "timestep too small" in line.lower()
+              or "simulation(s) aborted" in line]
+    if process.returncode != 0 or failed:
+        sys.exit(f"ngspice failed on {deck} (exit {process.returncode}); see {deck.with_suffix('.log')}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def analyse(table, vdd):
@@ -157,7 +162,8 @@ def main():
         header, netlist = typical_header(folder)
         vdd = 1.2
 
-    results = {}
+    # Run the tones side by side, one ngspice process and one thread each.
+    runs = []
     for tone in arguments.tones:
         name = f"{tone:g}".replace(".", "p")
         run = folder / f"tone_{name}"
@@ -166,11 +172,15 @@ def main():
               flush=True)
         deck, table = write_deck(run, header, netlist, tone, arguments.leak, arguments.step, arguments.method,
                                  SETTLE + COUNT + 1)
-        cpu = simulate(deck)
+        runs.append((tone, name, deck, table, start(deck)))
+
+    results = {}
+    for tone, name, deck, table, process in runs:
+        cpu = finish(process, deck)
         result = analyse(table, vdd)
         result["cpu"] = cpu
         results[tone] = result
-        print(f"loop: mean {result['mean']:+.4f} of full scale, corrected {result['corrected']:+.4f}, "
+        print(f"loop: {tone:g} mV, mean {result['mean']:+.4f} of full scale, corrected {result['corrected']:+.4f}, "
               f"leaves the end codes at cycle {result['settle']}, {cpu:.0f} CPU seconds", flush=True)
         print(f"cpu_s_{name} = {cpu:.1f}")
         print(f"mean_fs_{name} = {result['mean']:.5f}")
