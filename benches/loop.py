@@ -145,7 +145,7 @@ def main():
     parser.add_argument("--tones", type=float, nargs="+", default=[0.0, 50.0, 100.0], help="in-phase mV peak")
     parser.add_argument("--leak", type=float, default=0.0, help="LO-frequency leak on the RF port, mV peak")
     parser.add_argument("--figures", default="loop", choices=["loop", "leak", "offset", "mean"])
-    parser.add_argument("--step", default="0.5n", help="transient step limit")
+    parser.add_argument("--step", default="0.25n", help="transient step limit")
     parser.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method")
     parser.add_argument("--folder", help="run folder outside sign-off (default build/loop)")
     parser.add_argument("--plot", help="PNG of the integrator output and codes of the last tone")
