@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl loop unit signoff pending test clean
+.PHONY: all rtl loop review unit signoff pending test clean
 
 all: rtl
 
@@ -17,6 +17,14 @@ $(BUILD)/rtl/dwa_cosim: rtl/dwa_cosim.sv rtl/dwa_pointer.sv
 # typical loop with a 100 mV tone
 loop: rtl
 	$(PYTHON) benches/loop.py --tones 100 --figures mean --plot $(BUILD)/loop_tt.png
+
+# benches that no row judges, at every corner
+review: rtl
+	@for bench in hbridge_noise integrator_wake; do \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/ottava.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

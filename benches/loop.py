@@ -42,8 +42,9 @@ Cpinclk clk_out 0 500f
 .control
 set num_threads=1
 
-* Keep ngspice's usual truncation tolerance, which the co-simulation bridges would cut to 1.
-set xtrtol=7
+* Loosen the truncation tolerance that the co-simulation bridges cut to 1. At 7, runs stopped
+* at latch edges with a time step of 1e-22 s; 3 and 1 gave the same mean code.
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save {probes}
