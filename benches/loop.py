@@ -4,6 +4,7 @@
 import argparse
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -90,21 +91,60 @@ def write_deck(folder, header, netlist, tone, leak, step, method, cycles):
 
 def start(deck):
     """Start ngspice on one deck."""
-    log = open(deck.with_suffix(".log"), "w")
-    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+    with open(deck.with_suffix(".log"), "w") as log:
+        return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log,
+                                stderr=subprocess.STDOUT)
 
 
-def finish(process, deck):
-    """Wait for one run; return its CPU seconds, or stop on a failed run."""
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = deck.with_suffix(".log").read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line.lower()
-              or "simulation(s) aborted" in line]
-    if process.returncode != 0 or failed:
-        sys.exit(f"ngspice failed on {deck} (exit {process.returncode}); see {deck.with_suffix('.log')}")
-    return usage.ru_utime + usage.ru_stime
+def outcome(status, deck):
+    """'ok', 'stopped' for a time step too small, or 'failed'."""
+    text = deck.with_suffix(".log").read_text(errors="replace").lower()
+    if "timestep too small" in text:
+        return "stopped"
+    errors = [line for line in text.splitlines() if line.startswith("error") or "simulation(s) aborted" in line]
+    if os.waitstatus_to_exitcode(status) != 0 or errors:
+        return "failed"
+    return "ok"
+
+
+def run_all(jobs, steps):
+    """Run every job, side by side; a run that stops on a time step too small is repeated with the
+    next step limit, at most len(steps) times. jobs maps a key to a function of the step that writes
+    a deck and returns its path. Returns the CPU seconds and the step of each key."""
+    active = {}
+    attempt = {}
+    done = {}
+    for key, write in jobs.items():
+        attempt[key] = 0
+        deck = write(steps[0])
+        active[start(deck).pid] = (key, deck)
+    while active:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in active:
+            continue
+        key, deck = active.pop(pid)
+        cpu = usage.ru_utime + usage.ru_stime
+        result = outcome(status, deck)
+        if result == "ok":
+            done[key] = (cpu, steps[attempt[key]])
+            continue
+        if result == "stopped" and attempt[key] + 1 < len(steps):
+            attempt[key] += 1
+            print(f"loop: {key} stopped on a time step too small after {cpu:.0f} CPU seconds; "
+                  f"repeated with step {steps[attempt[key]]}", flush=True)
+            deck = jobs[key](steps[attempt[key]])
+            active[start(deck).pid] = (key, deck)
+            continue
+        for other in active:
+            os.kill(other, 15)
+        sys.exit(f"ngspice failed on {deck}; see {deck.with_suffix('.log')}")
+    return done
+
+
+def step_limits(step):
+    """The step limit and two slightly shorter ones for repeated runs."""
+    value = float(step.rstrip("n")) if step.endswith("n") else float(step) * 1e9
+    return [f"{value * factor:.4g}n" for factor in (1.0, 0.96, 0.92)]
 
 
 def analyse(table, vdd):
@@ -150,6 +190,7 @@ def main():
     parser.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method")
     parser.add_argument("--folder", help="run folder outside sign-off (default build/loop)")
     parser.add_argument("--plot", help="PNG of the integrator output and codes of the last tone")
+    parser.add_argument("--deck", help="run this plain deck of the macro in place of the tones, and pass on its figures")
     arguments = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
@@ -163,26 +204,33 @@ def main():
         header, netlist = typical_header(folder)
         vdd = 1.2
 
+    if arguments.deck:
+        run_deck(ROOT / arguments.deck, folder, header, netlist, arguments.step)
+        return
+
     # Run the tones side by side, one ngspice process and one thread each.
-    runs = []
+    jobs = {}
+    tables = {}
     for tone in arguments.tones:
         name = f"{tone:g}".replace(".", "p")
         run = folder / f"tone_{name}"
         run.mkdir(parents=True, exist_ok=True)
         print(f"loop: {tone:g} mV tone, {arguments.leak:g} mV leak, step {arguments.step}, {arguments.method}",
               flush=True)
-        deck, table = write_deck(run, header, netlist, tone, arguments.leak, arguments.step, arguments.method,
-                                 SETTLE + COUNT + 1)
-        runs.append((tone, name, deck, table, start(deck)))
+        jobs[f"{tone:g} mV"] = (lambda step, run=run, tone=tone:
+                                write_deck(run, header, netlist, tone, arguments.leak, step, arguments.method,
+                                           SETTLE + COUNT + 1)[0])
+        tables[tone] = (name, run / "loop.txt")
+    done = run_all(jobs, step_limits(arguments.step))
 
     results = {}
-    for tone, name, deck, table, process in runs:
-        cpu = finish(process, deck)
+    for tone, (name, table) in tables.items():
+        cpu, step = done[f"{tone:g} mV"]
         result = analyse(table, vdd)
         result["cpu"] = cpu
         results[tone] = result
         print(f"loop: {tone:g} mV, mean {result['mean']:+.4f} of full scale, corrected {result['corrected']:+.4f}, "
-              f"leaves the end codes at cycle {result['settle']}, {cpu:.0f} CPU seconds", flush=True)
+              f"leaves the end codes at cycle {result['settle']}, step {step}, {cpu:.0f} CPU seconds", flush=True)
         print(f"cpu_s_{name} = {cpu:.1f}")
         print(f"mean_fs_{name} = {result['mean']:.5f}")
         print(f"settle_cycle_{name} = {result['settle']}")
@@ -202,6 +250,34 @@ def main():
 
     if arguments.plot:
         plot(results[arguments.tones[-1]], arguments.tones[-1], arguments.plot)
+
+
+def run_deck(source, folder, header, netlist, step):
+    """Run a plain deck whose tran uses the step limit 0.25n, and print its figures."""
+    text = source.read_text().replace("$ROOT", str(ROOT))
+    if "tran 0.25n " not in text:
+        sys.exit(f"{source} has no 'tran 0.25n' line to set the step limit on")
+    title, body = text.split("\n", 1)
+    run = folder / source.stem
+    run.mkdir(parents=True, exist_ok=True)
+
+    def write(limit):
+        deck = run / source.name
+        deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n"
+                        + body.replace("tran 0.25n ", f"tran {limit} "))
+        return deck
+
+    print(f"loop: {source.name}, step {step}", flush=True)
+    cpu, used = run_all({source.stem: write}, step_limits(step))[source.stem]
+    figure = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)$")
+    figures = [line.strip() for line in (run / source.name).with_suffix(".log").read_text(errors="replace").splitlines()
+               if figure.match(line.strip())]
+    if not figures:
+        sys.exit(f"{source.name} printed no figure")
+    print(f"loop: {source.name} ran at step {used} in {cpu:.0f} CPU seconds", flush=True)
+    for line in figures:
+        print(line)
+    print(f"cpu_s = {cpu:.1f}")
 
 
 def plot(result, tone, path):

@@ -55,6 +55,5 @@ meas tran cm_high max v(cm) from=2.0u to=2.4u
 meas tran cm_low min v(cm) from=2.0u to=2.4u
 let cm_ripple_mv = 1e3 * (cm_high - cm_low)
 print cm_ripple_mv
-shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -22,10 +22,10 @@ XCMPB sbp sbn bp bn ibias pd vdd vss comparator
 * bias
 * unit diode, 10 uA from the bias block
 XMB0 ibias ibias vss vss sg13_lv_nmos w=2u l=2u
-* two units into the source mirror, for a faster source gate line
-XMB1 vbp ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
-* 20 uA, 1/15.4 of a source
-XMB2 vbp vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=2
+* four units into the source mirror, so that the source gate line settles within the wake-up time
+XMB1 vbp ibias vss vss sg13_lv_nmos w=8u l=2u ng=4
+* 40 uA, 1/7.7 of a source
+XMB2 vbp vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=4
 
 * switch rails
 * The switches run in saturation, so a source node stays put whichever virtual ground takes
