@@ -12,8 +12,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 PERIOD = 40e-9
-SETTLE = 32
+# Codes kept after SETTLE cycles. The deck starts from its operating point with the latches set
+# (see DECK), where the codes leave the end codes within the first cycle at 100 mV.
+SETTLE = 8
 COUNT = 128
+# The offset figure is a corrected mean, which needs no 128-code window: the change of the
+# integrator's output over the window accounts for the codes' quantization.
+OFFSET_SETTLE = 8
+OFFSET_COUNT = 48
 FULL_SCALE = 0.125
 STEP_DIFF = 0.2
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -23,6 +29,19 @@ LEAVES = ("bias", "comparator", "ota", "strongarm", "dac")
 PROBES = ["v(q0)", "v(q1)", "v(q2)", "v(xdut.clk)", "v(xdut.clk_b)", "v(xdut.intp)", "v(xdut.intn)",
           "v(xdut.xdac.xunit0.seld)", "v(xdut.xdac.xunit1.seld)", "v(xdut.xdac.xunit2.seld)",
           "i(vsupply)", "i(viref)", "v(iref)"]
+
+
+def latch_state(bits):
+    """.ic lines that set each latch and its set-reset latch to a decision (1 = q high)."""
+    lines = []
+    for index, bit in enumerate(bits):
+        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        lines.append(f".ic v(q{index})={high} v(xdut.xqnt.q{index}b)={low} "
+                     f"v(xdut.xqnt.xlatch{index}.op)={low} v(xdut.xqnt.xlatch{index}.on)={high}")
+    return "\n".join(lines)
+
+
+LATCHES = latch_state((1, 1, 0))
 
 DECK = """* ottava loop, {tone} mV in-phase tone
 .include {header}
@@ -38,6 +57,9 @@ Cpinclk clk_out 0 500f
 
 * start at zero differential and at the common modes
 .ic v(xdut.intp)={{vdd/2}} v(xdut.intn)={{vdd/2}} v(xdut.vgp)={{0.55*vdd}} v(xdut.vgn)={{0.55*vdd}}
+* and with the latches and their set-reset latches holding count 2 (q0 q1 set). A latch left free
+* is bistable in the operating point, which at ss_cold did not converge.
+{latches}
 
 .option method={method} klu
 .control
@@ -82,6 +104,7 @@ def write_deck(folder, header, netlist, tone, leak, step, method, cycles):
         levels.append(text)
     table = folder / "loop.txt"
     deck = DECK.format(tone=tone, leak=leak, header=header, netlist=netlist, levels="\n".join(levels),
+                       latches=LATCHES,
                        root=ROOT, probes=" ".join(PROBES), step=step,
                        stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method)
     path = folder / "loop.sp"
@@ -147,7 +170,7 @@ def step_limits(step):
     return [f"{value * factor:.4g}n" for factor in (1.0, 0.96, 0.92)]
 
 
-def analyse(table, vdd):
+def analyse(table, vdd, settle=SETTLE, count=COUNT):
     """Codes, mean, delay, power and integrator state of one run."""
     data = measure.read_table(table, PROBES)
     time = data["time"]
@@ -157,8 +180,8 @@ def analyse(table, vdd):
     register = register[register > sampling[0]]
     bits = [data["v(q0)"], data["v(q1)"], data["v(q2)"]]
     codes = measure.codes_at(time, bits, register, half)
-    kept = measure.window(codes, SETTLE, COUNT)
-    start, stop = register[SETTLE], register[SETTLE + COUNT] if len(register) > SETTLE + COUNT else None
+    kept = measure.window(codes, settle, count)
+    start, stop = register[settle], register[settle + count] if len(register) > settle + count else None
     if stop is None:
         raise measure.MeasureError("the record ends before the window's last register edge")
     switching = []
@@ -175,7 +198,7 @@ def analyse(table, vdd):
         "settle": measure.settle_cycle(codes),
         "delay": delay,
         "power": power,
-        "corrected": measure.corrected_mean(measure.mean_fs(kept), dv_start, dv_end, COUNT, STEP_DIFF),
+        "corrected": measure.corrected_mean(measure.mean_fs(kept), dv_start, dv_end, count, STEP_DIFF),
         "time": time,
         "differential": differential,
     }
@@ -208,6 +231,8 @@ def main():
         run_deck(ROOT / arguments.deck, folder, header, netlist, arguments.step)
         return
 
+    settle, count = (OFFSET_SETTLE, OFFSET_COUNT) if arguments.figures == "offset" else (SETTLE, COUNT)
+
     # Run the tones side by side, one ngspice process and one thread each.
     jobs = {}
     tables = {}
@@ -219,14 +244,14 @@ def main():
               flush=True)
         jobs[f"{tone:g} mV"] = (lambda step, run=run, tone=tone:
                                 write_deck(run, header, netlist, tone, arguments.leak, step, arguments.method,
-                                           SETTLE + COUNT + 1)[0])
+                                           settle + count + 1)[0])
         tables[tone] = (name, run / "loop.txt")
     done = run_all(jobs, step_limits(arguments.step))
 
     results = {}
     for tone, (name, table) in tables.items():
         cpu, step = done[f"{tone:g} mV"]
-        result = analyse(table, vdd)
+        result = analyse(table, vdd, settle, count)
         result["cpu"] = cpu
         results[tone] = result
         print(f"loop: {tone:g} mV, mean {result['mean']:+.4f} of full scale, corrected {result['corrected']:+.4f}, "
@@ -252,9 +277,22 @@ def main():
         plot(results[arguments.tones[-1]], arguments.tones[-1], arguments.plot)
 
 
+def inline_levels(text):
+    """The deck with each '.include $ROOT/...' replaced by that file's text, itself inlined, so that
+    a $ROOT inside an included level (the co-simulation's library path) is resolved too."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            lines.append(inline_levels((ROOT / words[1][len("$ROOT/"):]).read_text()))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
 def run_deck(source, folder, header, netlist, step):
     """Run a plain deck whose tran uses the step limit 0.25n, and print its figures."""
-    text = source.read_text().replace("$ROOT", str(ROOT))
+    text = inline_levels(source.read_text())
     if "tran 0.25n " not in text:
         sys.exit(f"{source} has no 'tran 0.25n' line to set the step limit on")
     title, body = text.split("\n", 1)

@@ -2,18 +2,19 @@
 .subckt ehmix rf_p rf_n lo_p lo_n vgp vgn vsink ibias pd vdd vss
 
 * summing network
-* 61 ohm LO leg against 439 ohm RF leg, a resistor ratio of 0.140. The comparators' front end and
-* the bridges' response to the virtual-ground bump take about 14 % of the conversion gain, so the
-* ratio sits above the plan's 0.12 to put the typical slope on the design value.
+* 61 ohm LO leg against 415 ohm RF leg, a resistor ratio of 0.147. The comparators' front end, the
+* bridges' response to the virtual-ground bump and the loop's compression between 50 and 100 mV
+* take about 18 % of the conversion gain, so the ratio sits above the plan's 0.12 to put the typical
+* slope on the design value (loop bench at tt: slope 0.973 at 0.143, corrected for quantization).
 XRLAP lo_p sap vss rsil w=4u l=34u
-XRFAP rf_p sap vss rsil w=4u l=251u
+XRFAP rf_p sap vss rsil w=4u l=237u
 XRLAN lo_n san vss rsil w=4u l=34u
-XRFAN rf_n san vss rsil w=4u l=251u
+XRFAN rf_n san vss rsil w=4u l=237u
 * comparator B sees RF minus LO
 XRLBP lo_n sbp vss rsil w=4u l=34u
-XRFBP rf_p sbp vss rsil w=4u l=251u
+XRFBP rf_p sbp vss rsil w=4u l=237u
 XRLBN lo_p sbn vss rsil w=4u l=34u
-XRFBN rf_n sbn vss rsil w=4u l=251u
+XRFBN rf_n sbn vss rsil w=4u l=237u
 
 * comparators, A on RF plus LO, each the full 300 uA cell
 XCMPA sap san ap an ibias pd vdd vss comparator
