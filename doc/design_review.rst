@@ -66,7 +66,8 @@ says where that is not built yet.
      - moderate
      - Every loop deck starts from ``.ic`` at zero differential and at the common modes, with the
        pointer reset, and prints the cycle at which the code leaves the end codes.
-     - ``loop`` bench (``settle_cycle_*``).
+     - ``loop`` bench (``settle_cycle_*``). The decks now start from the operating point with the
+       latches set and the LO at its peak, and leave the end codes within 9 cycles.
    * - R8
      - The CPU budget was unmeasured.
      - moderate
@@ -93,7 +94,8 @@ says where that is not built yet.
      - serious
      - Thresholds at -133, 0 and +133 mV differential, and I_u and I_mix stated as bridge
        currents.
-     - ``quantizer`` bench (``k_ratio`` at every corner).
+     - ``quantizer`` bench (``k_ratio`` at every corner) and ``code_step`` bench (the step that
+       the DAC makes, at every corner).
    * - S2
      - The power-down current row leaves out the pointer logic's leakage, because the co-simulated
        pointer draws no supply current. Its cells could add 0.4 to 1.2 uA at ff and 85 C.
@@ -101,3 +103,35 @@ says where that is not built yet.
      - The pointer sits behind its own header (``vdd_dig`` in the bias block).
      - Not built yet: the pointer's synthesised netlist in power-down at ff_hot waits for the flow,
        and stands in signoff/pending.
+   * - S3
+     - The input common-mode loop sits inside the OTA with no output to the sinks it trims, so the
+       sinks could end up on the virtual grounds, unchopped, with about 3.7 mV of offset from their
+       mismatch alone.
+     - serious
+     - The OTA drives ``vsink``, the gate line of every H-bridge sink in the mixer and the DAC,
+       ahead of their steering switches.
+     - ``ota`` bench: the input CM loop broken at ``vsink`` with 32 sink units a side as its load
+       (``icm_pm_deg``).
+
+Figures
+-------
+
+Each figure comes from the schematic, in the run named, on 2026-12-21.
+
+- R1: ``signoff sim signoff/ottava.toml ehmix``: mix_slope_ratio 1.060 at tt and 0.959 at
+  ss_cold, cubic term -2.43 and -3.27 per V squared. In the loop the typical slope needed the
+  summing ratio raised to 0.147 (``doc/failures/loop-slope-typical.md``); loop slope 1.003 at tt,
+  1.081 at ss_cold, 0.938 at ff_hot.
+- R2: ``ota`` bench at tt: cm_pm_deg 57.1, icm_pm_deg 67.6. Wake deck: cm_error_mv 1.08 (tt),
+  5.30 (ss_cold), 0.53 (ff_hot).
+- R3: ``offset`` bench, 20 samples at tt: 9.34 mV sigma, unmet and pending. The mixer alone gives
+  0.662 uA sigma of mean current with RF off (6.5 mV), from edge timing rather than static offset
+  (``doc/failures/offset-mixer-timing.md``). Comparator offset 0.339 mV sigma at the summing
+  node (``comparator_offset`` bench, 20 samples, run on 2026-12-20).
+- R4 and S1: ``quantizer`` bench at tt: spacing 138.75 mV, k_ratio 1.44. ``code_step`` deck:
+  213.5 mV (tt), 164.0 mV (ss_cold), 266.0 mV (ff_hot), so the measured k reaches 1.86 at ff_hot,
+  unmet and pending (``doc/failures/dac-unit-current.md``).
+- R5: ``hbridge_noise`` bench on 2026-12-20: 9.5 to 9.8 nA rms over 125 kHz, mostly flicker
+  noise that the LO chops in operation; an estimate for the model, which is not built yet.
+- R9: ``ehmix`` bench: sat_margin_mv -61.4 at ss_cold and -67.1 at tt, unmet and pending.
+- R10: wake deck at ff_hot: pd_current_ua 0.564.
