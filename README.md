@@ -44,7 +44,7 @@ Runs named below (all on the schematic, 2026-12-21):
 | conversion_slope_typical | 0.95 to 1.05 | 1.003 | | | loop |
 | loop_delay | at most 40 ns | 21.25 | 21.21 | 21.34 | loop |
 | active_power | at most 4 mW | 2.81 | 2.17 | 3.43 | loop |
-| lo_leak | -0.02 to 0.02 | LEAK_TT | not run | not run | loop with `--leak 20` |
+| lo_leak | -0.02 to 0.02 | 0.000 | | | loop with `--leak 20` |
 | offset (sigma of 20) | at most 3 mV | **9.34, unmet** | | | sim tt x20 |
 | ota_gain | at least 50 dB | 58.4 | | | sim tt |
 | ota_unity_gain | at least 200 MHz | 221.8 | | | sim tt |
