@@ -84,8 +84,8 @@ writes a plot to `build/loop_tt.png`:
 
     make loop
 
-The tests (unit tests of the measurement code, then `signoff run` on each configuration in
-`signoff/`, then the pending list) run with:
+The tests (unit tests of the measurement code, then the pending list, then `signoff run` on each
+configuration in `signoff/`) run with:
 
     make test
 
