@@ -13,7 +13,8 @@ import measure  # noqa: E402
 
 PERIOD = 40e-9
 # Codes kept after SETTLE cycles. The deck starts from its operating point with the latches set
-# (see DECK), where the codes leave the end codes within the first cycle at 100 mV.
+# (see DECK); at tt the 100 mV tone's first code 2 came in cycle 3, where it had come in cycle 18
+# when the deck started with the LO at its crossing.
 SETTLE = 8
 COUNT = 128
 # The offset figure is a corrected mean, which needs no 128-code window: the change of the
