@@ -116,22 +116,23 @@ says where that is not built yet.
 Figures
 -------
 
-Each figure comes from the schematic, in the run named, on 2026-12-21.
+Each figure comes from the schematic, on 2026-12-21 unless another date is named. "CI run" is ``signoff run
+signoff/ottava.toml`` inside ``.ci/run`` on a clean clone; the others are single benches.
 
 - R1: ``signoff sim signoff/ottava.toml ehmix``: mix_slope_ratio 1.060 at tt and 0.959 at
   ss_cold, cubic term -2.43 and -3.27 per V squared. In the loop the typical slope needed the
-  summing ratio raised to 0.147 (``doc/failures/loop-slope-typical.md``); loop slope 1.003 at tt,
-  1.081 at ss_cold, 0.938 at ff_hot.
-- R2: ``ota`` bench at tt: cm_pm_deg 57.1, icm_pm_deg 67.6. Wake deck: cm_error_mv 1.08 (tt),
-  5.30 (ss_cold), 0.53 (ff_hot).
-- R3: ``offset`` bench, 20 samples at tt: 9.34 mV sigma, unmet and pending. The mixer alone gives
-  0.662 uA sigma of mean current with RF off (6.5 mV), from edge timing rather than static offset
-  (``doc/failures/offset-mixer-timing.md``). Comparator offset 0.339 mV sigma at the summing
-  node (``comparator_offset`` bench, 20 samples, run on 2026-12-20).
-- R4 and S1: ``quantizer`` bench at tt: spacing 138.75 mV, k_ratio 1.44. ``code_step`` deck:
-  213.5 mV (tt), 164.0 mV (ss_cold), 266.0 mV (ff_hot), so the measured k reaches 1.86 at ff_hot,
-  unmet and pending (``doc/failures/dac-unit-current.md``).
+  summing ratio raised to 0.147 (``doc/failures/loop-slope-typical.md``); CI run: loop slope 1.003
+  at tt, 1.081 at ss_cold, 0.938 at ff_hot.
+- R2: CI run: cm_pm_deg 57.1, 60.3 and 53.0, icm_pm_deg 67.6, 73.3 and 61.2 (tt, ss_cold,
+  ff_hot); wake deck cm_error_mv 1.08, 5.27 and 0.53.
+- R3: CI run, ``offset`` bench, 20 samples at tt: 9.34 mV sigma, unmet and pending. The mixer
+  alone (``ehmix`` bench, 20 samples) gives 0.662 uA sigma of mean current with RF off (6.5 mV),
+  far more than its comparators' static offset explains (``doc/failures/offset-mixer-timing.md``). Comparator offset 0.339 mV sigma at the summing
+  node (CI run, ``comparator_offset`` bench, 20 samples).
+- R4 and S1: ``quantizer`` bench at tt: spacing 138.75 mV; CI run: k_ratio 1.44, 1.63 and 1.40,
+  ``code_step`` 213.5 mV (tt), 164.0 mV (ss_cold), 266.0 mV (ff_hot), so the measured k reaches
+  1.86 at ff_hot, unmet and pending (``doc/failures/dac-unit-current.md``).
 - R5: ``hbridge_noise`` bench on 2026-12-20: 9.5 to 9.8 nA rms over 125 kHz, mostly flicker
   noise that the LO chops in operation; an estimate for the model, which is not built yet.
-- R9: ``ehmix`` bench: sat_margin_mv -61.4 at ss_cold and -67.1 at tt, unmet and pending.
-- R10: wake deck at ff_hot: pd_current_ua 0.564.
+- R9: CI run: sat_margin_mv -61.4 at ss_cold (``ehmix`` bench at tt: -67.1), unmet and pending.
+- R10: CI run, wake deck at ff_hot: pd_current_ua 0.564.

@@ -25,49 +25,44 @@ SystemVerilog. Self-mixed LO lands at the LO and its third harmonic, never at DC
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the run that made
-it. The limits are the specification's, in `signoff/ottava.limits.toml`.
+Every figure below comes from the schematic (no block is drawn yet), all from one run:
+`signoff run signoff/ottava.toml` inside `.ci/run` on a clean clone, 2026-12-21 (2656 s for all
+rows on 8 cores), whose verdict was SIGNOFF OPEN: every miss is on the pending list. The limits
+are the specification's, in `signoff/ottava.limits.toml`.
 
-Runs named below (all on the schematic, 2026-12-21):
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| conversion_monotonic | 1 | 1 | 1 | 1 |
+| conversion_slope | 0.84 to 1.14 | 1.003 | 1.081 | 0.938 |
+| conversion_slope_typical | 0.95 to 1.05 | 1.003 | | |
+| loop_delay | at most 40 ns | 21.25 | 21.21 | 21.34 |
+| lo_leak | -0.02 to 0.02 | 0.000 | 0.000 | 0.005 |
+| offset (sigma of 20 samples) | at most 3 mV | **9.34, unmet** | | |
+| ota_gain | at least 50 dB | 58.4 | 59.8 | 56.6 |
+| ota_unity_gain | at least 200 MHz | 221.8 | 230.5 | 212.4 |
+| ota_phase_margin | at least 55 deg | 63.2 | 64.5 | 62.8 |
+| cmfb_phase_margin | at least 45 deg | 57.1 | 60.3 | 53.0 |
+| input_cm_phase_margin | at least 45 deg | 67.6 | 73.3 | 61.2 |
+| wake_common_mode | at most 10 mV | 1.08 | 5.27 | 0.53 |
+| power_down_current | at most 2 uA | | | 0.564 |
+| active_power | at most 4 mW | 2.81 | | |
+| sndr, model_agreement | | not built | | |
+| logic_bench, logic_reset, flow_* | | not built | | |
+| quantizer_gain (own) | 1.2 to 1.8 | 1.44 | 1.63 | 1.40 |
+| code_step (own) | 160 to 240 mV | 213.5 | 164.0 | **266.0, unmet** |
+| comparator_offset (own, sigma of 20) | at most 0.35 mV | 0.339 | | |
+| steering_saturation (own) | at least 0 mV | | **-61.4, unmet** | |
 
-- *loop*: `benches/loop.py` with the corner's model header as `signoff` writes it, 8 + 128 cycles
-  a tone, one ngspice process a tone (`signoff sim signoff/ottava.toml loop --corner C` runs the
-  same command).
-- *sim C*: `signoff sim signoff/ottava.toml BENCH --corner C`; *sim tt x20*: the same with
-  `--samples 20`.
-- *wake*: `benches/loop.py --deck benches/wake.sp` with the corner's model header.
-
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| conversion_monotonic | 1 | 1 | 1 | 1 | loop |
-| conversion_slope | 0.84 to 1.14 | 1.003 | 1.081 | 0.938 | loop |
-| conversion_slope_typical | 0.95 to 1.05 | 1.003 | | | loop |
-| loop_delay | at most 40 ns | 21.25 | 21.21 | 21.34 | loop |
-| active_power | at most 4 mW | 2.81 | 2.17 | 3.43 | loop |
-| lo_leak | -0.02 to 0.02 | 0.000 | | | loop with `--leak 20` |
-| offset (sigma of 20) | at most 3 mV | **9.34, unmet** | | | sim tt x20 |
-| ota_gain | at least 50 dB | 58.4 | | | sim tt |
-| ota_unity_gain | at least 200 MHz | 221.8 | | | sim tt |
-| ota_phase_margin | at least 55 deg | 63.2 | | | sim tt |
-| cmfb_phase_margin | at least 45 deg | 57.1 | | | sim tt |
-| input_cm_phase_margin | at least 45 deg | 67.6 | | | sim tt |
-| wake_common_mode | at most 10 mV | 1.08 | 5.30 | 0.53 | wake |
-| power_down_current | at most 2 uA | | | 0.564 | wake |
-| sndr, model_agreement | | not built | | | |
-| logic_bench, logic_reset, flow_* | | not built | | | |
-| quantizer_gain (own) | 1.2 to 1.8 | 1.44 | | | sim tt |
-| code_step (own) | 160 to 240 mV | 213.5 | 164.0 | **266.0, unmet** | code step deck at each corner |
-| steering_saturation (own) | at least 0 mV | -67.1 | **-61.4, unmet** | | sim tt, sim ss_cold |
-
-The slope figures are raw 128-code means, as the specification defines them; the same runs'
-means corrected by the integrator's start and end states give 1.000, 1.090 and 0.963. Each loop
-tone took 740 to 820 CPU seconds on a loaded 8-core machine (aim: 180). Blank cells are run by
-`signoff run` in CI and were not run for this table.
+The slope figures are raw 128-code means, as the specification defines them. In runs of the loop
+bench outside sign-off with the same decks (same figures to the last digit), the means corrected
+by the integrator's start and end states gave 1.000, 1.090 and 0.963. Each loop tone took 740 to
+820 CPU seconds with 11 ngspice processes on 8 cores (aim: 180).
 
 ![Typical loop with a 100 mV tone](doc/loop_tt.png)
 
 `doc/loop_tt.png` is generated: the plot function of `benches/loop.py` drew it from the 100 mV
-tone of the tt loop run above (`make loop` draws the same plot into `build/`).
+tone of a tt loop run outside sign-off whose figures equal those above (`make loop` draws the same
+plot into `build/`).
 
 Rows that are not met yet, and parts that are not built yet, are listed with their figures in
 `signoff/pending`, which CI prints.
