@@ -12,13 +12,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 PERIOD = 40e-9
-# Codes kept after SETTLE cycles. The deck starts from its operating point with the latches set
-# (see DECK); at tt the 100 mV tone's first code 2 came in cycle 3, where it had come in cycle 18
-# when the deck started with the LO at its crossing.
-SETTLE = 8
+# The specification's mean: 128 codes after 32 settling cycles.
+SETTLE = 32
 COUNT = 128
-# The offset figure is a corrected mean, which needs no 128-code window: the change of the
-# integrator's output over the window accounts for the codes' quantization.
+# The offset row names no window. Its figure is a corrected mean, for which the change of the
+# integrator's output over the window accounts for the codes' quantization, so 48 codes do. The
+# deck starts from its operating point with the latches set, where at tt even the 100 mV tone gave
+# its first code 2 in cycle 3, so 8 settling cycles do.
 OFFSET_SETTLE = 8
 OFFSET_COUNT = 48
 FULL_SCALE = 0.125
@@ -30,19 +30,6 @@ LEAVES = ("bias", "comparator", "ota", "strongarm", "dac")
 PROBES = ["v(q0)", "v(q1)", "v(q2)", "v(xdut.clk)", "v(xdut.clk_b)", "v(xdut.intp)", "v(xdut.intn)",
           "v(xdut.xdac.xunit0.seld)", "v(xdut.xdac.xunit1.seld)", "v(xdut.xdac.xunit2.seld)",
           "i(vsupply)", "i(viref)", "v(iref)"]
-
-
-def latch_state(bits):
-    """.ic lines that set each latch and its set-reset latch to a decision (1 = q high)."""
-    lines = []
-    for index, bit in enumerate(bits):
-        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        lines.append(f".ic v(q{index})={high} v(xdut.xqnt.q{index}b)={low} "
-                     f"v(xdut.xqnt.xlatch{index}.op)={low} v(xdut.xqnt.xlatch{index}.on)={high}")
-    return "\n".join(lines)
-
-
-LATCHES = latch_state((1, 1, 0))
 
 DECK = """* ottava loop, {tone} mV in-phase tone
 .include {header}
@@ -58,9 +45,11 @@ Cpinclk clk_out 0 500f
 
 * start at zero differential and at the common modes
 .ic v(xdut.intp)={{vdd/2}} v(xdut.intn)={{vdd/2}} v(xdut.vgp)={{0.55*vdd}} v(xdut.vgn)={{0.55*vdd}}
-* and with the latches and their set-reset latches holding count 2 (q0 q1 set). A latch left free
-* is bistable in the operating point, which at ss_cold did not converge.
-{latches}
+* and with the latches and their set-reset latches holding count 2 (q0 q1 set): q high means op
+* low. A latch left free is bistable in the operating point, which at ss_cold did not converge.
+.ic v(q0)={{vdd}} v(xdut.xqnt.q0b)=0 v(xdut.xqnt.xlatch0.op)=0 v(xdut.xqnt.xlatch0.on)={{vdd}}
+.ic v(q1)={{vdd}} v(xdut.xqnt.q1b)=0 v(xdut.xqnt.xlatch1.op)=0 v(xdut.xqnt.xlatch1.on)={{vdd}}
+.ic v(q2)=0 v(xdut.xqnt.q2b)={{vdd}} v(xdut.xqnt.xlatch2.op)={{vdd}} v(xdut.xqnt.xlatch2.on)=0
 
 .option method={method} klu
 .control
@@ -99,13 +88,9 @@ def typical_header(folder):
 
 
 def write_deck(folder, header, netlist, tone, leak, step, method, cycles):
-    levels = []
-    for level in LEVELS:
-        text = (ROOT / level).read_text().replace("$ROOT", str(ROOT))
-        levels.append(text)
+    levels = [inline_levels((ROOT / level).read_text()) for level in LEVELS]
     table = folder / "loop.txt"
     deck = DECK.format(tone=tone, leak=leak, header=header, netlist=netlist, levels="\n".join(levels),
-                       latches=LATCHES,
                        root=ROOT, probes=" ".join(PROBES), step=step,
                        stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method)
     path = folder / "loop.sp"

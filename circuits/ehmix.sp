@@ -6,15 +6,15 @@
 * bridges' response to the virtual-ground bump and the loop's compression between 50 and 100 mV
 * take about 18 % of the conversion gain, so the ratio sits above the plan's 0.12 to put the typical
 * slope on the design value (loop bench at tt: slope 0.973 at 0.143, corrected for quantization).
-XRLAP lo_p sap vss rsil w=4u l=34u
-XRFAP rf_p sap vss rsil w=4u l=237u
-XRLAN lo_n san vss rsil w=4u l=34u
-XRFAN rf_n san vss rsil w=4u l=237u
+XRLAP lo_p sap vss rsil w=4u l=34u ; 61 ohm LO leg
+XRFAP rf_p sap vss rsil w=4u l=237u ; 415 ohm RF leg, ratio 0.147
+XRLAN lo_n san vss rsil w=4u l=34u ; 61 ohm LO leg
+XRFAN rf_n san vss rsil w=4u l=237u ; 415 ohm RF leg, ratio 0.147
 * comparator B sees RF minus LO
-XRLBP lo_n sbp vss rsil w=4u l=34u
-XRFBP rf_p sbp vss rsil w=4u l=237u
-XRLBN lo_p sbn vss rsil w=4u l=34u
-XRFBN rf_n sbn vss rsil w=4u l=237u
+XRLBP lo_n sbp vss rsil w=4u l=34u ; 61 ohm LO leg
+XRFBP rf_p sbp vss rsil w=4u l=237u ; 415 ohm RF leg, ratio 0.147
+XRLBN lo_p sbn vss rsil w=4u l=34u ; 61 ohm LO leg
+XRFBN rf_n sbn vss rsil w=4u l=237u ; 415 ohm RF leg, ratio 0.147
 
 * comparators, A on RF plus LO, each the full 300 uA cell
 XCMPA sap san ap an ibias pd vdd vss comparator

@@ -124,7 +124,7 @@ output by 4 I_u T / C_int = 200 mV, and the thresholds sit 133 mV apart for a qu
 
 | Bench | File | What it runs |
 |---|---|---|
-| loop | `benches/loop.py` | whole macro with 0, 50 and 100 mV in-phase tones, 8 + 128 cycles each, from its operating point with the latches set |
+| loop | `benches/loop.py` | whole macro with 0, 50 and 100 mV in-phase tones, 32 + 128 cycles each, from its operating point with the latches set |
 | leak | `benches/loop.py` | RF off with 20 mV of LO-frequency leak on the RF port |
 | offset | `benches/loop.py` | RF off, one mismatch sample a run, 8 + 48 cycles, mean corrected by the integrator state |
 | ota | `benches/ota.sp` | OTA open loop in its integrator load, and each CM loop broken on its own |

@@ -10,4 +10,4 @@ The decks started the LO at its zero crossing, so the LO squarer and both mixer 
 
 ## Fix
 
-The LO now starts at its peak (the RF and the leak keep their phase to the LO), and the loop decks set each latch and its set-reset latch to count 2 with `.ic`. The same ss_cold deck then found its operating point by dynamic gmin stepping within 6 CPU seconds, and the typical 100 mV run left the end codes in its first cycle, where it had needed 18 cycles before.
+The LO now starts at its peak (the RF and the leak keep their phase to the LO), and the loop decks set each latch and its set-reset latch to count 2 with `.ic`. The same ss_cold deck then found its operating point by dynamic gmin stepping within 6 CPU seconds, and the typical 100 mV runs gave their first code 2 within 3 cycles, where they had needed 18 before.
