@@ -61,8 +61,8 @@ by the integrator's start and end states gave 1.000, 1.090 and 0.963. Each loop 
 ![Typical loop with a 100 mV tone](doc/loop_tt.png)
 
 `doc/loop_tt.png` is generated: the plot function of `benches/loop.py` drew it from the 100 mV
-tone of a tt loop run outside sign-off whose figures equal those above (`make loop` draws the same
-plot into `build/`).
+tone of `signoff sim signoff/ottava.toml loop --corner tt`, whose figures equal those above (`make
+loop` draws the same plot into `build/`).
 
 Rows that are not met yet, and parts that are not built yet, are listed with their figures in
 `signoff/pending`, which CI prints.
