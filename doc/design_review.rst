@@ -122,7 +122,7 @@ signoff/ottava.toml`` inside ``.ci/run`` on a clean clone; the others are single
 - R1: ``signoff sim signoff/ottava.toml ehmix``: mix_slope_ratio 1.060 at tt and 0.959 at
   ss_cold, cubic term -2.43 and -3.27 per V squared. In the loop the typical slope needed the
   summing ratio raised to 0.147 (``doc/failures/loop-slope-typical.md``); CI run: loop slope 1.003
-  at tt, 1.081 at ss_cold, 0.938 at ff_hot.
+  at tt, 1.107 at ss_cold, 0.964 at ff_hot.
 - R2: CI run: cm_pm_deg 57.1, 60.3 and 53.0, icm_pm_deg 67.6, 73.3 and 61.2 (tt, ss_cold,
   ff_hot); wake deck cm_error_mv 1.08, 5.27 and 0.53.
 - R3: CI run, ``offset`` bench, 20 samples at tt: 9.34 mV sigma, unmet and pending. The mixer

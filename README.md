@@ -26,14 +26,14 @@ SystemVerilog. Self-mixed LO lands at the LO and its third harmonic, never at DC
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), all from one run:
-`signoff run signoff/ottava.toml` inside `.ci/run` on a clean clone, 2026-12-21 (2656 s for all
+`signoff run signoff/ottava.toml` inside `.ci/run` on a clean clone, 2026-12-21 (2502 s for all
 rows on 8 cores), whose verdict was SIGNOFF OPEN: every miss is on the pending list. The limits
 are the specification's, in `signoff/ottava.limits.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | conversion_monotonic | 1 | 1 | 1 | 1 |
-| conversion_slope | 0.84 to 1.14 | 1.003 | 1.081 | 0.938 |
+| conversion_slope | 0.84 to 1.14 | 1.003 | 1.107 | 0.964 |
 | conversion_slope_typical | 0.95 to 1.05 | 1.003 | | |
 | loop_delay | at most 40 ns | 21.25 | 21.21 | 21.34 |
 | lo_leak | -0.02 to 0.02 | 0.000 | 0.000 | 0.005 |
@@ -53,10 +53,10 @@ are the specification's, in `signoff/ottava.limits.toml`.
 | comparator_offset (own, sigma of 20) | at most 0.35 mV | 0.339 | | |
 | steering_saturation (own) | at least 0 mV | | **-61.4, unmet** | |
 
-The slope figures are raw 128-code means, as the specification defines them. In runs of the loop
-bench outside sign-off with the same decks (same figures to the last digit), the means corrected
-by the integrator's start and end states gave 1.000, 1.090 and 0.963. Each loop tone took 740 to
-820 CPU seconds with 11 ngspice processes on 8 cores (aim: 180).
+The slope figures come from raw means of 128 codes after 32 settling cycles, as the specification
+defines them. The same runs' means corrected by the integrator's start and end states give 1.002,
+1.098 and 0.955. Each loop tone of that run took 765 to 949 CPU seconds (tt: 873, 905 and 913 for
+0, 50 and 100 mV), with every bench of the run sharing 8 cores; the aim is 180.
 
 ![Typical loop with a 100 mV tone](doc/loop_tt.png)
 

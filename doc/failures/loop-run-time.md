@@ -14,4 +14,4 @@ The loop decks set `xtrtol` to 3, use the default reltol of 1e-3, KLU and a step
 
 ## Later runs
 
-The first full `signoff run` in CI timed out the leak, one offset sample and the ss_cold wake deck (20 and 30 minutes with about 35 loop decks on 8 cores). On a 460 ns piece of the typical 100 mV deck, 88 % of the time was device loading (3.5 ms a Newton iteration, 1525 equations, 3.6 iterations a time point) and the 0.25 ns step limit set 160 of the 272 time points a period; the rest sat within 1 ns of the two clock edges. A step limit of 1 ns cut the iterations by 13 %, abstol 1e-10 with vntol 1e-5 by 4 %, and a chgtol of 3e-14 or 1e-13 stopped the full deck with a time step too small. None was taken. What was taken: the decks start from their operating point with the latches set, which saves minutes of operating-point search at ss_cold, and the offset figure, a corrected mean for which the specification names no window, uses 8 + 48 cycles. The conversion and leak means keep the specification's 32 settling cycles and 128 codes. A tone of 8 + 128 cycles took 740 to 820 CPU seconds with 11 processes on 8 cores, an offset sample 290 to 360; a tone of 32 + 128 cycles takes about a sixth more. The configuration doubles every bench's time-out (patience = 2).
+The first full `signoff run` in CI timed out the leak, one offset sample and the ss_cold wake deck (20 and 30 minutes with about 35 loop decks on 8 cores). On a 460 ns piece of the typical 100 mV deck, 88 % of the time was device loading (3.5 ms a Newton iteration, 1525 equations, 3.6 iterations a time point) and the 0.25 ns step limit set 160 of the 272 time points a period; the rest sat within 1 ns of the two clock edges. A step limit of 1 ns cut the iterations by 13 %, abstol 1e-10 with vntol 1e-5 by 4 %, and a chgtol of 3e-14 or 1e-13 stopped the full deck with a time step too small. None was taken. What was taken: the decks start from their operating point with the latches set, which saves minutes of operating-point search at ss_cold, and the offset figure, a corrected mean for which the specification names no window, uses 8 + 48 cycles. The conversion and leak means keep the specification's 32 settling cycles and 128 codes. A tone of 8 + 128 cycles took 740 to 820 CPU seconds with 11 processes on 8 cores, an offset sample 290 to 360; a tone of 32 + 128 cycles took 765 to 949 CPU seconds in the second full run in CI. The configuration doubles every bench's time-out (patience = 2).
