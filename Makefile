@@ -3,9 +3,16 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl loop review unit signoff pending test clean
+.PHONY: all setup rtl loop review crossed unit signoff pending test clean
 
 all: rtl
+
+# Python packages that the benches and tests import, installed where they are missing
+setup:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib" 2>/dev/null || \
+	  { echo "setup: installing numpy, scipy and matplotlib"; \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib; }
+	@$(PYTHON) -c "import numpy, scipy, matplotlib; print('setup: numpy, scipy and matplotlib are there')"
 
 # co-simulated pointer
 rtl: $(BUILD)/rtl/dwa_cosim
@@ -15,7 +22,7 @@ $(BUILD)/rtl/dwa_cosim: rtl/dwa_cosim.sv rtl/dwa_pointer.sv
 	iverilog -g2012 -Wall -o $@ rtl/dwa_cosim.sv rtl/dwa_pointer.sv
 
 # typical loop with a 100 mV tone
-loop: rtl
+loop: setup rtl
 	$(PYTHON) benches/loop.py --tones 100 --figures mean --plot $(BUILD)/loop_tt.png
 
 # benches that no row judges, at every corner
@@ -26,10 +33,31 @@ review: rtl
 	  done; \
 	done
 
-unit:
+# each block's shortest bench at the crossed corners, then the loop at the two worst for k
+CROSSED := ss_cold_bcs ff_slow_hot_wcs ss_slow_hot sf fs
+CROSSED_BENCHES := ota ehmix quantizer code_step comparator_offset integrator_wake
+crossed: setup rtl
+	@mkdir -p $(BUILD)/crossed
+	@failed=""; \
+	for corner in $(CROSSED); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    echo "crossed: $$bench at $$corner"; \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner -j 2 --out $(BUILD)/crossed/$${corner}_$$bench \
+	      > $(BUILD)/crossed/$${corner}_$$bench.log 2>&1 || failed="$$failed $$bench@$$corner"; \
+	  done; \
+	done; \
+	for corner in ss_cold_bcs ff_slow_hot_wcs; do \
+	  echo "crossed: loop at $$corner"; \
+	  signoff sim benches/crossed.toml loop --corner $$corner -j 3 --out $(BUILD)/crossed/$${corner}_loop \
+	    > $(BUILD)/crossed/$${corner}_loop.log 2>&1 || failed="$$failed loop@$$corner"; \
+	done; \
+	$(PYTHON) benches/crossed_table.py $(BUILD)/crossed > doc/crossed_corners.md; \
+	if [ -n "$$failed" ]; then echo "crossed: failed or missed:$$failed"; exit 1; fi
+
+unit: setup
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: rtl
+signoff: setup rtl
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

@@ -10,19 +10,21 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import numpy as np  # noqa: E402
 
 PERIOD = 40e-9
-# The specification's mean: 128 codes after 32 settling cycles.
+# The specification's mean: 128 codes after 32 settling cycles, for the 50 and 100 mV tones.
 SETTLE = 32
 COUNT = 128
-# The offset row names no window. Its figure is a corrected mean, for which the change of the
-# integrator's output over the window accounts for the codes' quantization, so 48 codes do. The
-# deck starts from its operating point with the latches set, where at tt even the 100 mV tone gave
-# its first code 2 in cycle 3, so 8 settling cycles do.
-OFFSET_SETTLE = 8
-OFFSET_COUNT = 48
+# The 0 mV point, the leak and the offset use a short window. Their figure is the mean corrected by
+# the change of the integrator's output over the window, with the code step fitted in the same
+# window, which accounts for the codes' quantization. The deck starts from its operating point.
+SHORT_SETTLE = 4
+SHORT_COUNT = 16
 FULL_SCALE = 0.125
-STEP_DIFF = 0.2
+# design amplitudes of the slope, in full scale
+LOW_TONE = 50.0
+HIGH_TONE = 100.0
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ("circuits/ehmix.sp", "circuits/integrator.sp", "circuits/quantizer.sp", "circuits/ottava.sp",
           "benches/dwa_pointer_cosim.sp")
@@ -35,7 +37,7 @@ DECK = """* ottava loop, {tone} mV in-phase tone
 .include {header}
 .include {netlist}
 {levels}
-.param rf_mv={tone} leak_mv={leak} pd_level=0 pd_release=1u
+.param rf_mv={tone} leak_mv={leak} leak_phase={phase} pd_level=0 pd_release=1u
 .include {root}/benches/pins.sp
 Xdut vdd 0 rf_p rf_n lo_p lo_n iref pd q0 q1 q2 clk_out ottava
 Cpin0 q0 0 50f
@@ -87,10 +89,10 @@ def typical_header(folder):
     return header, cells
 
 
-def write_deck(folder, header, netlist, tone, leak, step, method, cycles):
+def write_deck(folder, header, netlist, tone, leak, phase, step, method, cycles):
     levels = [inline_levels((ROOT / level).read_text()) for level in LEVELS]
     table = folder / "loop.txt"
-    deck = DECK.format(tone=tone, leak=leak, header=header, netlist=netlist, levels="\n".join(levels),
+    deck = DECK.format(tone=tone, leak=leak, phase=phase, header=header, netlist=netlist, levels="\n".join(levels),
                        root=ROOT, probes=" ".join(PROBES), step=step,
                        stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method)
     path = folder / "loop.sp"
@@ -119,12 +121,15 @@ def outcome(status, deck):
 def run_all(jobs, steps):
     """Run every job, side by side; a run that stops on a time step too small is repeated with the
     next step limit, at most len(steps) times. jobs maps a key to a function of the step that writes
-    a deck and returns its path. Returns the CPU seconds and the step of each key."""
+    a deck and returns its path. Returns the CPU seconds (repeats included) and the step of each key,
+    and the number of repeated runs."""
     active = {}
     attempt = {}
+    spent = {}
     done = {}
     for key, write in jobs.items():
         attempt[key] = 0
+        spent[key] = 0.0
         deck = write(steps[0])
         active[start(deck).pid] = (key, deck)
     while active:
@@ -133,9 +138,10 @@ def run_all(jobs, steps):
             continue
         key, deck = active.pop(pid)
         cpu = usage.ru_utime + usage.ru_stime
+        spent[key] += cpu
         result = outcome(status, deck)
         if result == "ok":
-            done[key] = (cpu, steps[attempt[key]])
+            done[key] = (spent[key], steps[attempt[key]])
             continue
         if result == "stopped" and attempt[key] + 1 < len(steps):
             attempt[key] += 1
@@ -147,7 +153,7 @@ def run_all(jobs, steps):
         for other in active:
             os.kill(other, 15)
         sys.exit(f"ngspice failed on {deck}; see {deck.with_suffix('.log')}")
-    return done
+    return done, sum(attempt.values())
 
 
 def step_limits(step):
@@ -156,35 +162,50 @@ def step_limits(step):
     return [f"{value * factor:.4g}n" for factor in (1.0, 0.96, 0.92)]
 
 
-def analyse(table, vdd, settle=SETTLE, count=COUNT):
-    """Codes, mean, delay, power and integrator state of one run."""
+def analyse(table, vdd, settle, count):
+    """Codes, means, code step, delay, power and integrator state of one run."""
     data = measure.read_table(table, PROBES)
     time = data["time"]
     half = vdd / 2
     sampling = measure.crossings(time, data["v(xdut.clk)"], half, rising=True)
     register = measure.crossings(time, data["v(xdut.clk_b)"], half, rising=True)
     register = register[register > sampling[0]]
+    if register.size < settle + count + 1:
+        raise measure.MeasureError("the record ends before the window's last register edge")
     bits = [data["v(q0)"], data["v(q1)"], data["v(q2)"]]
     codes = measure.codes_at(time, bits, register, half)
     kept = measure.window(codes, settle, count)
-    start, stop = register[settle], register[settle + count] if len(register) > settle + count else None
-    if stop is None:
-        raise measure.MeasureError("the record ends before the window's last register edge")
+
+    # DAC switching edges and their delay after the register edge
     switching = []
     for unit in range(3):
         node = data[f"v(xdut.xdac.xunit{unit}.seld)"]
         switching += list(measure.crossings(time, node, half, True)) + list(measure.crossings(time, node, half, False))
     delay = measure.worst_delay(sampling, switching)
+    lag = measure.dac_lag(register, switching, PERIOD)
+
+    # integrator state at each switching instant, so that cycle n holds code n alone
     differential = data["v(xdut.intp)"] - data["v(xdut.intn)"]
-    dv_start, dv_end = measure.sample(time, differential, [start, stop])
+    instants = register[settle:settle + count + 1] + lag
+    states = measure.sample(time, differential, instants)
+    dv = np.diff(states)
+    step, residual = measure.code_step_fit(dv, kept)
+
+    start, stop = register[settle], register[settle + count]
     power = measure.average(time, -data["i(vsupply)"] * vdd + data["i(viref)"] * data["v(iref)"], start, stop)
+    mean = measure.mean_fs(kept)
     return {
         "codes": codes,
-        "mean": measure.mean_fs(kept),
+        "mean": mean,
+        "corrected": measure.corrected_mean(mean, states[0], states[-1], count, step),
+        "step": step,
+        "residual": residual,
+        "jumps": measure.code_jumps(kept),
+        "swing": (states.min(), states.max()),
         "settle": measure.settle_cycle(codes),
         "delay": delay,
         "power": power,
-        "corrected": measure.corrected_mean(measure.mean_fs(kept), dv_start, dv_end, count, STEP_DIFF),
+        "window": settle,
         "time": time,
         "differential": differential,
     }
@@ -192,15 +213,21 @@ def analyse(table, vdd, settle=SETTLE, count=COUNT):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tones", type=float, nargs="+", default=[0.0, 50.0, 100.0], help="in-phase mV peak")
+    parser.add_argument("--tones", type=float, nargs="+", default=[0.0, LOW_TONE, HIGH_TONE], help="in-phase mV peak")
     parser.add_argument("--leak", type=float, default=0.0, help="LO-frequency leak on the RF port, mV peak")
+    parser.add_argument("--leak-phase", type=float, default=180.0,
+                        help="phase of the leak's sine in degrees; 180 is in quadrature with the LO, 90 in phase")
     parser.add_argument("--figures", default="loop", choices=["loop", "leak", "offset", "mean"])
+    parser.add_argument("--window", type=int, nargs=2, metavar=("SETTLE", "COUNT"),
+                        help="settling cycles and codes of every tone, in place of the usual windows")
     parser.add_argument("--step", default="0.25n", help="transient step limit")
     parser.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method")
     parser.add_argument("--folder", help="run folder outside sign-off (default build/loop)")
     parser.add_argument("--plot", help="PNG of the integrator output and codes of the last tone")
     parser.add_argument("--deck", help="run this plain deck of the macro in place of the tones, and pass on its figures")
     arguments = parser.parse_args()
+    if arguments.plot:
+        need_matplotlib()
 
     if "SIGNOFF_DIR" in os.environ:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -217,50 +244,82 @@ def main():
         run_deck(ROOT / arguments.deck, folder, header, netlist, arguments.step)
         return
 
-    settle, count = (OFFSET_SETTLE, OFFSET_COUNT) if arguments.figures == "offset" else (SETTLE, COUNT)
-
     # Run the tones side by side, one ngspice process and one thread each.
     jobs = {}
     tables = {}
     for tone in arguments.tones:
+        short = arguments.figures in ("leak", "offset") or tone == 0.0
+        settle, count = (SHORT_SETTLE, SHORT_COUNT) if short else (SETTLE, COUNT)
+        if arguments.window:
+            settle, count = arguments.window
         name = f"{tone:g}".replace(".", "p")
         run = folder / f"tone_{name}"
         run.mkdir(parents=True, exist_ok=True)
-        print(f"loop: {tone:g} mV tone, {arguments.leak:g} mV leak, step {arguments.step}, {arguments.method}",
-              flush=True)
-        jobs[f"{tone:g} mV"] = (lambda step, run=run, tone=tone:
-                                write_deck(run, header, netlist, tone, arguments.leak, step, arguments.method,
-                                           settle + count + 1)[0])
-        tables[tone] = (name, run / "loop.txt")
-    done = run_all(jobs, step_limits(arguments.step))
+        print(f"loop: {tone:g} mV tone, {arguments.leak:g} mV leak at {arguments.leak_phase:g} degrees, "
+              f"{settle} + {count} cycles, step {arguments.step}, {arguments.method}", flush=True)
+        jobs[f"{tone:g} mV"] = (lambda step, run=run, tone=tone, cycles=settle + count + 1:
+                                write_deck(run, header, netlist, tone, arguments.leak, arguments.leak_phase, step,
+                                           arguments.method, cycles)[0])
+        tables[tone] = (name, run / "loop.txt", settle, count)
+    done, repeats = run_all(jobs, step_limits(arguments.step))
 
     results = {}
-    for tone, (name, table) in tables.items():
+    for tone, (name, table, settle, count) in tables.items():
         cpu, step = done[f"{tone:g} mV"]
         result = analyse(table, vdd, settle, count)
         result["cpu"] = cpu
         results[tone] = result
-        print(f"loop: {tone:g} mV, mean {result['mean']:+.4f} of full scale, corrected {result['corrected']:+.4f}, "
-              f"leaves the end codes at cycle {result['settle']}, step {step}, {cpu:.0f} CPU seconds", flush=True)
+        print(f"loop: {tone:g} mV, mean {result['mean']:+.4f} of full scale over {count} codes after {settle}, "
+              f"corrected {result['corrected']:+.4f}, code step {result['step'] * 1e3:.1f} mV "
+              f"(fit residual {result['residual'] * 1e3:.2f} mV), integrator from {result['swing'][0] * 1e3:+.0f} "
+              f"to {result['swing'][1] * 1e3:+.0f} mV, leaves the end codes at cycle {result['settle']}, "
+              f"step {step}, {cpu:.0f} CPU seconds", flush=True)
+        print(f"loop: {tone:g} mV codes " + "".join(str(code) for code in result["codes"]), flush=True)
         print(f"cpu_s_{name} = {cpu:.1f}")
         print(f"mean_fs_{name} = {result['mean']:.5f}")
+        print(f"corrected_fs_{name} = {result['corrected']:.5f}")
+        print(f"code_step_mv_{name} = {result['step'] * 1e3:.2f}")
         print(f"settle_cycle_{name} = {result['settle']}")
+    print(f"repeated_decks = {repeats}")
+    print(f"code_jumps = {sum(result['jumps'] for result in results.values())}")
 
     if arguments.figures == "loop":
+        # The specification's rows take raw means of the two tones; the 0 mV point has a short
+        # window, so it enters as its corrected mean.
         ordered = sorted(results)
-        print(f"monotonic = {measure.monotonic([results[tone]['mean'] for tone in ordered])}")
-        if 50.0 in results and 100.0 in results:
-            ratio = measure.slope_ratio(results[50.0]["mean"], results[100.0]["mean"], 0.05, 0.1, FULL_SCALE)
+        levels = [results[tone]["mean"] if tone in (LOW_TONE, HIGH_TONE) else results[tone]["corrected"]
+                  for tone in ordered]
+        print(f"monotonic = {measure.monotonic(levels)}")
+        if LOW_TONE in results and HIGH_TONE in results:
+            ratio = measure.slope_ratio(results[LOW_TONE]["mean"], results[HIGH_TONE]["mean"], LOW_TONE / 1e3,
+                                        HIGH_TONE / 1e3, FULL_SCALE)
             print(f"slope_ratio = {ratio:.4f}")
+            corrected = measure.slope_ratio(results[LOW_TONE]["corrected"], results[HIGH_TONE]["corrected"],
+                                            LOW_TONE / 1e3, HIGH_TONE / 1e3, FULL_SCALE)
+            print(f"slope_ratio_corrected = {corrected:.4f}")
+            if 0.0 in results:
+                value = measure.compression(results[0.0]["corrected"], results[LOW_TONE]["corrected"],
+                                            results[HIGH_TONE]["corrected"], LOW_TONE / 1e3 / FULL_SCALE,
+                                            HIGH_TONE / 1e3 / FULL_SCALE)
+                print(f"compression_signed = {value:.5f}")
+                print(f"compression = {abs(value):.5f}")
         print(f"delay_ns = {max(result['delay'] for result in results.values()) * 1e9:.3f}")
         print(f"power_mw = {max(result['power'] for result in results.values()) * 1e3:.4f}")
     elif arguments.figures == "leak":
-        print(f"mean_fs = {results[arguments.tones[0]]['mean']:.5f}")
+        print(f"mean_fs = {results[arguments.tones[0]]['corrected']:.5f}")
     elif arguments.figures == "offset":
         print(f"offset_mv = {results[arguments.tones[0]]['corrected'] * FULL_SCALE * 1e3:.4f}")
 
     if arguments.plot:
         plot(results[arguments.tones[-1]], arguments.tones[-1], arguments.plot)
+
+
+def need_matplotlib():
+    """Stop before any simulation when the plot can't be drawn."""
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        sys.exit("loop: the plot needs matplotlib; run 'make setup' or 'python3 -m pip install matplotlib'")
 
 
 def inline_levels(text):
@@ -292,7 +351,8 @@ def run_deck(source, folder, header, netlist, step):
         return deck
 
     print(f"loop: {source.name}, step {step}", flush=True)
-    cpu, used = run_all({source.stem: write}, step_limits(step))[source.stem]
+    done, repeats = run_all({source.stem: write}, step_limits(step))
+    cpu, used = done[source.stem]
     figure = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)$")
     figures = [line.strip() for line in (run / source.name).with_suffix(".log").read_text(errors="replace").splitlines()
                if figure.match(line.strip())]
@@ -301,6 +361,7 @@ def run_deck(source, folder, header, netlist, step):
     print(f"loop: {source.name} ran at step {used} in {cpu:.0f} CPU seconds", flush=True)
     for line in figures:
         print(line)
+    print(f"repeated_decks = {repeats}")
     print(f"cpu_s = {cpu:.1f}")
 
 
@@ -314,9 +375,9 @@ def plot(result, tone, path):
     upper.set_ylabel("intp - intn (mV)")
     upper.set_xlabel("time (us)")
     lower.step(range(len(result["codes"])), result["codes"], where="post", linewidth=0.8)
-    lower.axvline(SETTLE, color="grey", linestyle=":")
+    lower.axvline(result["window"], color="grey", linestyle=":")
     lower.set_ylabel("code")
-    lower.set_xlabel(f"cycle (mean {result['mean']:+.3f} of full scale after {SETTLE})")
+    lower.set_xlabel(f"cycle (mean {result['mean']:+.3f} of full scale after {result['window']})")
     figure.suptitle(f"Typical loop, {tone:g} mV in-phase tone (schematic)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)

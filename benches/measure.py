@@ -135,6 +135,55 @@ def corrected_mean(y_mean, dv_start, dv_end, cycles, step_diff, levels=3):
     return y_mean + (2.0 / levels) * (dv_end - dv_start) / (step_diff * cycles)
 
 
+def dac_lag(register_edges, switch_edges, period):
+    """Median time from a register edge to the DAC switching edges that follow it within a period."""
+    register_edges = np.sort(np.asarray(register_edges, dtype=float))
+    lags = []
+    for edge in np.asarray(switch_edges, dtype=float):
+        before = register_edges[register_edges <= edge]
+        if before.size and edge - before[-1] < period:
+            lags.append(edge - before[-1])
+    if not lags:
+        raise MeasureError("no DAC switching edge follows a register edge")
+    return float(np.median(lags))
+
+
+def code_step_fit(dv, codes):
+    """Integrator step for one code, from the change of its output over each cycle.
+
+    dv[n] is the change over the cycle in which the DAC held codes[n], so
+    dv[n] = input - step * codes[n] for a constant input. Returns the step and the
+    rms residual of the least-squares fit.
+    """
+    dv = np.asarray(dv, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if dv.shape != codes.shape or dv.size < 3:
+        raise MeasureError("the step fit needs equal arrays of three cycles or more")
+    if np.ptp(codes) == 0:
+        raise MeasureError("the step fit needs two different codes in its window")
+    slope, intercept = np.polyfit(codes, dv, 1)
+    residual = dv - (intercept + slope * codes)
+    step = -slope
+    if step <= 0:
+        raise MeasureError(f"the output falls less for a higher code (step {step:.4g})")
+    return step, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def compression(y0, y_low, y_high, u_low, u_high):
+    """c of y = y0 + g u - c u^3 through three means, u in full scale."""
+    if not 0 < u_low < u_high:
+        raise MeasureError("compression needs two rising amplitudes above zero")
+    return ((y_high - y0) * u_low - (y_low - y0) * u_high) / (u_low ** 3 * u_high - u_high ** 3 * u_low)
+
+
+def code_jumps(codes):
+    """Number of consecutive codes that differ by two levels or more."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size < 2:
+        raise MeasureError("code jumps need two codes or more")
+    return int(np.count_nonzero(np.abs(np.diff(codes)) >= 2))
+
+
 def average(time, value, start, stop):
     """Time average of value over [start, stop]."""
     if not time[0] <= start < stop <= time[-1]:

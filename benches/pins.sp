@@ -12,11 +12,11 @@ Vlon lo_n_src 0 sin(0.8 -0.25 25meg 0 0 90)
 Rlop lo_p_src lo_p 50
 Rlon lo_n_src lo_n 50
 
-* RF at 50 MHz in phase (peaks at the LO zero crossings), and an LO leak in quadrature
+* RF at 50 MHz in phase (peaks at the LO zero crossings), and an LO leak, in quadrature at leak_phase 180
 Vrfp rf_p_tone 0 sin(0.8 {rf_mv/2000} 50meg 0 0 270)
 Vrfn rf_n_tone 0 sin(0.8 {-rf_mv/2000} 50meg 0 0 270)
-Vleakp rf_p_src rf_p_tone sin(0 {leak_mv/2000} 25meg 0 0 180)
-Vleakn rf_n_src rf_n_tone sin(0 {-leak_mv/2000} 25meg 0 0 180)
+Vleakp rf_p_src rf_p_tone sin(0 {leak_mv/2000} 25meg 0 0 {leak_phase})
+Vleakn rf_n_src rf_n_tone sin(0 {-leak_mv/2000} 25meg 0 0 {leak_phase})
 Rrfp rf_p_src rf_p 50
 Rrfn rf_n_src rf_n 50
 

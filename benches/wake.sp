@@ -7,7 +7,7 @@
 .include $ROOT/benches/dwa_pointer_cosim.sp
 
 * RF off, LO running, pd released at 1 us
-.param rf_mv=0 leak_mv=0 pd_level={vdd} pd_release=1u
+.param rf_mv=0 leak_mv=0 leak_phase=180 pd_level={vdd} pd_release=1u
 .include $ROOT/benches/pins.sp
 Xdut vdd 0 rf_p rf_n lo_p lo_n iref pd q0 q1 q2 clk_out ottava
 Cpin0 q0 0 50f

@@ -120,6 +120,70 @@ class Offset(unittest.TestCase):
             measure.corrected_mean(0.0, 0.0, 0.1, 0, 0.2)
 
 
+class CodeStep(unittest.TestCase):
+    def test_step_of_a_known_integrator(self):
+        print("code step: 0.2 V a code, input worth 1.6 codes")
+        codes = np.array([1, 2, 2, 1, 2, 1, 1, 2, 3, 0])
+        dv = 0.2 * (1.6 - codes)
+        step, residual = measure.code_step_fit(dv, codes)
+        self.assertAlmostEqual(step, 0.2)
+        self.assertAlmostEqual(residual, 0.0)
+        self.assertAlmostEqual(measure.code_step_fit(2 * dv, codes)[0], 0.4)
+
+    def test_corrected_mean_with_the_fitted_step(self):
+        codes = np.array([1, 2] * 12)
+        states = np.concatenate(([0.01], 0.01 + np.cumsum(0.2 * (1.55 - codes))))
+        step, _ = measure.code_step_fit(np.diff(states), codes)
+        mean = measure.mean_fs(codes)
+        corrected = measure.corrected_mean(mean, states[0], states[-1], codes.size, step)
+        self.assertAlmostEqual(corrected, (2 * 1.55 - 3) / 3)
+
+    def test_swapped_sign_one_code_and_short_input_fail(self):
+        codes = np.array([1, 2, 1, 2])
+        with self.assertRaises(measure.MeasureError):
+            measure.code_step_fit(0.2 * (codes - 1.5), codes)
+        with self.assertRaises(measure.MeasureError):
+            measure.code_step_fit([0.1, 0.1, 0.1], [2, 2, 2])
+        with self.assertRaises(measure.MeasureError):
+            measure.code_step_fit([0.1, 0.1], [1, 2])
+        with self.assertRaises(measure.MeasureError):
+            measure.code_step_fit([0.1, 0.1, 0.2], [1, 2])
+
+    def test_dac_lag_is_the_median_after_each_register_edge(self):
+        register = np.array([0.0, 40e-9, 80e-9])
+        switching = [1.2e-9, 41.3e-9, 81.1e-9, 35e-9 + 40e-9]
+        self.assertAlmostEqual(measure.dac_lag(register, switching, 40e-9), 1.25e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.dac_lag(register, [-1e-9], 40e-9)
+
+
+class Compression(unittest.TestCase):
+    def test_known_cubic_and_its_sign(self):
+        print("compression: y = 0.02 + 1.1 u - 0.05 u^3, and an expanding curve")
+        def curve(u, c):
+            return 0.02 + 1.1 * u - c * u ** 3
+        self.assertAlmostEqual(measure.compression(curve(0, 0.05), curve(0.4, 0.05), curve(0.8, 0.05), 0.4, 0.8), 0.05)
+        self.assertAlmostEqual(measure.compression(curve(0, -0.01), curve(0.4, -0.01), curve(0.8, -0.01), 0.4, 0.8),
+                               -0.01)
+        self.assertAlmostEqual(measure.compression(0.0, 0.4, 0.8, 0.4, 0.8), 0.0)
+
+    def test_bad_amplitudes_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.compression(0, 0.4, 0.8, 0.8, 0.4)
+        with self.assertRaises(measure.MeasureError):
+            measure.compression(0, 0.4, 0.8, 0.0, 0.8)
+
+
+class CodeJumps(unittest.TestCase):
+    def test_counts_jumps_of_two_levels_either_way(self):
+        print("code jumps: 3 to 1 and 0 to 2 count, single steps do not")
+        self.assertEqual(measure.code_jumps([1, 2, 1, 2, 2, 1]), 0)
+        self.assertEqual(measure.code_jumps([3, 3, 1, 1, 3]), 2)
+        self.assertEqual(measure.code_jumps([0, 2, 3, 0]), 2)
+        with self.assertRaises(measure.MeasureError):
+            measure.code_jumps([1])
+
+
 class Average(unittest.TestCase):
     def test_average_of_a_ramp(self):
         time = np.linspace(0, 10, 101)
