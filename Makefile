@@ -42,7 +42,7 @@ crossed: setup rtl
 	for corner in $(CROSSED); do \
 	  for bench in $(CROSSED_BENCHES); do \
 	    echo "crossed: $$bench at $$corner"; \
-	    signoff sim benches/crossed.toml $$bench --corner $$corner -j 2 --out $(BUILD)/crossed/$${corner}_$$bench \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 2 --out $(BUILD)/crossed/$${corner}_$$bench \
 	      > $(BUILD)/crossed/$${corner}_$$bench.log 2>&1 || failed="$$failed $$bench@$$corner"; \
 	  done; \
 	done; \

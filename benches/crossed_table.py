@@ -18,17 +18,28 @@ def figures(log):
     return found
 
 
+def short(value):
+    """A printed number with four significant digits."""
+    try:
+        return f"{float(value):.4g}"
+    except ValueError:
+        return value
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: crossed_table.py FOLDER")
     folder = pathlib.Path(sys.argv[1])
-    runs = sorted(folder.glob("*/spec/*/*/run.log")) + sorted(folder.glob("*/spec/*/*/*/run.log"))
+    runs = [log for log in sorted(folder.glob("*/spec/*/*/run.log")) if "_sample_" not in log.parent.name]
+    runs += sorted(folder.glob("*/spec/*/*/*/run.log"))
     if not runs:
         sys.exit(f"crossed_table: no run.log under {folder}")
     table = {}
     for log in runs:
         parts = log.relative_to(folder).parts
         bench, corner = parts[2], parts[3]
+        if "_sample_" in corner:
+            continue
         for name, value in figures(log).items():
             table.setdefault(bench, {}).setdefault(name, {})[corner] = value
     corners = sorted({corner for bench in table.values() for row in bench.values() for corner in row})
@@ -38,7 +49,7 @@ def main():
         print("| figure | " + " | ".join(corners) + " |")
         print("|---|" + "---|" * len(corners))
         for name in table[bench]:
-            print(f"| {name} | " + " | ".join(table[bench][name].get(corner, "") for corner in corners) + " |")
+            print(f"| {name} | " + " | ".join(short(table[bench][name].get(corner, "")) for corner in corners) + " |")
 
 
 if __name__ == "__main__":

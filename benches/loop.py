@@ -53,7 +53,7 @@ Cpinclk clk_out 0 500f
 .ic v(q1)={{vdd}} v(xdut.xqnt.q1b)=0 v(xdut.xqnt.xlatch1.op)=0 v(xdut.xqnt.xlatch1.on)={{vdd}}
 .ic v(q2)=0 v(xdut.xqnt.q2b)={{vdd}} v(xdut.xqnt.xlatch2.op)={{vdd}} v(xdut.xqnt.xlatch2.on)=0
 
-.option method={method} klu
+.option method={method} reltol={reltol} klu
 .control
 set num_threads=1
 
@@ -89,12 +89,12 @@ def typical_header(folder):
     return header, cells
 
 
-def write_deck(folder, header, netlist, tone, leak, phase, step, method, cycles):
+def write_deck(folder, header, netlist, tone, leak, phase, step, method, reltol, cycles):
     levels = [inline_levels((ROOT / level).read_text()) for level in LEVELS]
     table = folder / "loop.txt"
     deck = DECK.format(tone=tone, leak=leak, phase=phase, header=header, netlist=netlist, levels="\n".join(levels),
                        root=ROOT, probes=" ".join(PROBES), step=step,
-                       stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method)
+                       stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method, reltol=reltol)
     path = folder / "loop.sp"
     path.write_text(deck)
     return path, table
@@ -222,6 +222,7 @@ def main():
                         help="settling cycles and codes of every tone, in place of the usual windows")
     parser.add_argument("--step", default="0.25n", help="transient step limit")
     parser.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method")
+    parser.add_argument("--reltol", default="1e-3", help="relative tolerance")
     parser.add_argument("--folder", help="run folder outside sign-off (default build/loop)")
     parser.add_argument("--plot", help="PNG of the integrator output and codes of the last tone")
     parser.add_argument("--deck", help="run this plain deck of the macro in place of the tones, and pass on its figures")
@@ -259,7 +260,7 @@ def main():
               f"{settle} + {count} cycles, step {arguments.step}, {arguments.method}", flush=True)
         jobs[f"{tone:g} mV"] = (lambda step, run=run, tone=tone, cycles=settle + count + 1:
                                 write_deck(run, header, netlist, tone, arguments.leak, arguments.leak_phase, step,
-                                           arguments.method, cycles)[0])
+                                           arguments.method, arguments.reltol, cycles)[0])
         tables[tone] = (name, run / "loop.txt", settle, count)
     done, repeats = run_all(jobs, step_limits(arguments.step))
 
