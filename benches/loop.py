@@ -52,6 +52,8 @@ Cpinclk clk_out 0 500f
 .ic v(q0)={{vdd}} v(xdut.xqnt.q0b)=0 v(xdut.xqnt.xlatch0.op)=0 v(xdut.xqnt.xlatch0.on)={{vdd}}
 .ic v(q1)={{vdd}} v(xdut.xqnt.q1b)=0 v(xdut.xqnt.xlatch1.op)=0 v(xdut.xqnt.xlatch1.on)={{vdd}}
 .ic v(q2)=0 v(xdut.xqnt.q2b)={{vdd}} v(xdut.xqnt.xlatch2.op)={{vdd}} v(xdut.xqnt.xlatch2.on)=0
+* and with the switched-capacitor reference at its settled state, from the start deck
+{reference}
 
 .option method={method} reltol={reltol} klu
 .control
@@ -89,15 +91,40 @@ def typical_header(folder):
     return header, cells
 
 
-def write_deck(folder, header, netlist, tone, leak, phase, step, method, reltol, cycles):
+def write_deck(folder, header, netlist, tone, leak, phase, step, method, reltol, cycles, reference):
     levels = [inline_levels((ROOT / level).read_text()) for level in LEVELS]
     table = folder / "loop.txt"
     deck = DECK.format(tone=tone, leak=leak, phase=phase, header=header, netlist=netlist, levels="\n".join(levels),
                        root=ROOT, probes=" ".join(PROBES), step=step,
-                       stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method, reltol=reltol)
+                       stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method, reltol=reltol,
+                       reference=" ".join(f".ic v({node})={value}" for node, value in reference.items()))
     path = folder / "loop.sp"
     path.write_text(deck)
     return path, table
+
+
+def reference_state(folder, header, netlist):
+    """Settled node voltages of the reference at this corner and sample, from its start deck."""
+    source = ROOT / "benches" / "reference_start.sp"
+    text = inline_levels(source.read_text())
+    title, body = text.split("\n", 1)
+    run = folder / "reference_start"
+    run.mkdir(parents=True, exist_ok=True)
+    deck = run / source.name
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n" + body)
+    process = start(deck)
+    _, status, usage = os.wait4(process.pid, 0)
+    if outcome(status, deck) != "ok":
+        sys.exit(f"the reference start deck failed; see {deck.with_suffix('.log')}")
+    pattern = re.compile(r"^ic_(\S+) = ([-+0-9.eE]+)$")
+    values = {}
+    for line in deck.with_suffix(".log").read_text(errors="replace").splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        sys.exit(f"the reference start deck printed no node; see {deck.with_suffix('.log')}")
+    return values, usage.ru_utime + usage.ru_stime
 
 
 def start(deck):
@@ -245,6 +272,14 @@ def main():
         run_deck(ROOT / arguments.deck, folder, header, netlist, arguments.step)
         return
 
+    # Settle the reference once for every tone of this corner and sample.
+    reference, reference_cpu = {}, 0.0
+    if (ROOT / "benches" / "reference_start.sp").exists():
+        reference, reference_cpu = reference_state(folder, header, netlist)
+        print(f"loop: reference settled in its start deck, {len(reference)} nodes, {reference_cpu:.0f} CPU seconds",
+              flush=True)
+        print(f"cpu_s_reference = {reference_cpu:.1f}")
+
     # Run the tones side by side, one ngspice process and one thread each.
     jobs = {}
     tables = {}
@@ -260,7 +295,7 @@ def main():
               f"{settle} + {count} cycles, step {arguments.step}, {arguments.method}", flush=True)
         jobs[f"{tone:g} mV"] = (lambda step, run=run, tone=tone, cycles=settle + count + 1:
                                 write_deck(run, header, netlist, tone, arguments.leak, arguments.leak_phase, step,
-                                           arguments.method, arguments.reltol, cycles)[0])
+                                           arguments.method, arguments.reltol, cycles, reference)[0])
         tables[tone] = (name, run / "loop.txt", settle, count)
     done, repeats = run_all(jobs, step_limits(arguments.step))
 
