@@ -61,8 +61,8 @@ xref1 supply ibias1 vcm1 vicm1 0 biasref
 xota1 inp1 inn1 outp1 outn1 vcm1 vicm1 vsink1 ibias1 pd vdd1 0 ota
 xcintp1 outn1 vgp1 cap_cmim w=46.2u l=46.2u
 xcintn1 outp1 vgn1 cap_cmim w=46.2u l=46.2u
-xcvgp1 vgp1 0 cap_cmim w=36.5u l=36.5u
-xcvgn1 vgn1 0 cap_cmim w=36.5u l=36.5u
+xcvgp1 vgp1 0 cap_cmim w={cvg_w} l={cvg_w}
+xcvgn1 vgn1 0 cap_cmim w={cvg_w} l={cvg_w}
 xbr1 supply vgp1 vgn1 vsink1 0 bridges
 xlatch1 outp1 outn1 supply pd 0 latches
 xservo1 outp1 outn1 vgp1 vgn1 servo
