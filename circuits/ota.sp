@@ -81,17 +81,18 @@ xmcmrdio cmref cmref vdd vdd sg13_lv_pmos w=7u l=0.35u ng=2 ; matches xmcmdio
 * The sink diode takes only the sense side's current, so the sinks are off while the virtual grounds are low.
 xmicmtaila icmsa ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 2 units a side
 xmicmtailb icmsb ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; matches xmicmtaila
-xrdeg1 icmsa rdeg1 vss rsil w=0.5u l=102.5u b=0 ; 15.7 kohm in 11 bars sets the loop's unity gain near 17 MHz
-xrdeg2 rdeg1 rdeg2 vss rsil w=0.5u l=102.5u b=0 ; bar 2 of 11
-xrdeg3 rdeg2 rdeg3 vss rsil w=0.5u l=102.5u b=0 ; bar 3 of 11
-xrdeg4 rdeg3 rdeg4 vss rsil w=0.5u l=102.5u b=0 ; bar 4 of 11
-xrdeg5 rdeg4 rdeg5 vss rsil w=0.5u l=102.5u b=0 ; bar 5 of 11
-xrdeg6 rdeg5 rdeg6 vss rsil w=0.5u l=102.5u b=0 ; bar 6 of 11
-xrdeg7 rdeg6 rdeg7 vss rsil w=0.5u l=102.5u b=0 ; bar 7 of 11
-xrdeg8 rdeg7 rdeg8 vss rsil w=0.5u l=102.5u b=0 ; bar 8 of 11
-xrdeg9 rdeg8 rdeg9 vss rsil w=0.5u l=102.5u b=0 ; bar 9 of 11
-xrdeg10 rdeg9 rdeg10 vss rsil w=0.5u l=102.5u b=0 ; bar 10 of 11
-xrdeg11 rdeg10 icmsb vss rsil w=0.5u l=102.5u b=0 ; bar 11 of 11
+xrdeg1 icmsa rdeg1 vss rsil w=0.5u l=102.5u b=0 ; 17.1 kohm in 12 bars sets the loop's unity gain near 15 MHz
+xrdeg2 rdeg1 rdeg2 vss rsil w=0.5u l=102.5u b=0 ; bar 2 of 12
+xrdeg3 rdeg2 rdeg3 vss rsil w=0.5u l=102.5u b=0 ; bar 3 of 12
+xrdeg4 rdeg3 rdeg4 vss rsil w=0.5u l=102.5u b=0 ; bar 4 of 12
+xrdeg5 rdeg4 rdeg5 vss rsil w=0.5u l=102.5u b=0 ; bar 5 of 12
+xrdeg6 rdeg5 rdeg6 vss rsil w=0.5u l=102.5u b=0 ; bar 6 of 12
+xrdeg7 rdeg6 rdeg7 vss rsil w=0.5u l=102.5u b=0 ; bar 7 of 12
+xrdeg8 rdeg7 rdeg8 vss rsil w=0.5u l=102.5u b=0 ; bar 8 of 12
+xrdeg9 rdeg8 rdeg9 vss rsil w=0.5u l=102.5u b=0 ; bar 9 of 12
+xrdeg10 rdeg9 rdeg10 vss rsil w=0.5u l=102.5u b=0 ; bar 10 of 12
+xrdeg11 rdeg10 rdeg11 vss rsil w=0.5u l=102.5u b=0 ; bar 11 of 12
+xrdeg12 rdeg11 icmsb vss rsil w=0.5u l=102.5u b=0 ; bar 12 of 12
 xmicmp icms inp icmsa vss sg13_lv_nmos w=5u l=0.5u ng=1 ; half of the sense device on each virtual ground
 xmicmn icms inn icmsa vss sg13_lv_nmos w=5u l=0.5u ng=1 ; matches xmicmp
 xmicmr icmr vicm icmsb vss sg13_lv_nmos w=10u l=0.5u ng=2 ; both sense halves together
@@ -114,8 +115,4 @@ xmpdfp firstp pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; small, holds a gate line o
 xmpdfn firstn pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; small, holds a gate line only
 xmpdop outp pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; small, the header has already cut vdd
 xmpdon outn pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; small, the header has already cut vdd
-* wire estimates
-cw_vsink vsink vss 30f ; wire estimate
-cw_outp outp vss 10f ; wire estimate
-cw_outn outn vss 10f ; wire estimate
 .ends ota
