@@ -295,9 +295,9 @@ P = [
     ('xmcbsrc', 'pmos', 16, 1, 4, 'vcasc', 'pbias', 'vdd', {'g': 'B', 'd': 'B'}),
 ]
 
-# channel tracks, bottom to top
-CHANNEL_A = ['outp', 'outn', 'ibias', 'tail', 'pd', 'turn', 'cmtail', 'icmsa', 'icmsb', 'casp', 'casn', 'inp', 'inn']
-CHANNEL_B = ['vicm', 'vcm', 'cmsense', 'pbias', 'vcasc', 'cmfb', 'cmref', 'icms', 'icmr', 'vsink', 'firstp', 'firstn', 'outp', 'outn']
+# channel tracks, bottom to top, with empty slots that keep the first-stage outputs away from their neighbours
+CHANNEL_A = ['outp', 'ibias', 'outn', 'tail', 'pd', 'turn', 'cmtail', 'icmsa', 'icmsb', 'casp', 'casn', 'inp', 'inn']
+CHANNEL_B = ['vicm', 'vcm', 'cmsense', 'icms', 'icmr', 'cmfb', 'cmref', None, 'firstp', None, 'vcasc', None, 'firstn', None, 'pbias', 'outp', 'vsink', 'outn']
 
 # rows and channels, bottom to top
 N1_RING = 0.0
@@ -421,7 +421,8 @@ def check_spacing():
 
 print('ota layout: resistor array')
 
-# Rsil bars of 102.5 um run along x, one a row 1 um apart. Each chain alternates ends, so its
+# Rsil bars of 102.5 um run along x, one a row 1 um apart, the nulling resistors on top next to
+# the first-stage tracks. Each chain alternates ends, so its
 # terminals fall on the left heads. The sense pair is split ABA around the n chain and the nulling
 # pair ABBA, so their centroids meet; their two long jumps are in Metal2 on the right.
 BAR = 102.5
@@ -429,8 +430,8 @@ PITCH = 1.0
 CHAINS = [
     ('dummy', ['dummy']),
     ('rdeg', [f'rdeg{k}' for k in range(1, 13)]),
-    ('rz', ['zp1', 'zn1', 'zn2', 'zp2']),
     ('sense', [f'sp{k}' for k in range(1, 8)] + [f'sn{k}' for k in range(1, 15)] + [f'sp{k}' for k in range(8, 15)]),
+    ('rz', ['zp1', 'zn1', 'zn2', 'zp2']),
     ('dummy', ['dummy']),
 ]
 ORDER = [bar for _, bars in CHAINS for bar in bars]
@@ -441,7 +442,7 @@ SERIES = {
     'sp': ('outp', [f'sp{k}' for k in range(1, 15)], 'cmsense'),
     'sn': ('outn', [f'sn{k}' for k in range(1, 15)], 'cmsense'),
 }
-LINKS = ['icmsa', 'icmsb', 'firstp', 'firstn', 'outp', 'outn', 'cmsense', 'millp', 'milln']
+LINKS = ['firstp', 'icmsa', 'outp', 'millp', 'cmsense', 'milln', 'outn', 'icmsb', 'firstn']
 link_x = {net: row_end + 1.2 + 0.8 * k for k, net in enumerate(LINKS)}
 BAR_LEFT = row_end + 1.2 + 0.8 * len(LINKS) + 1.0
 BAR_BOTTOM = 1.0
@@ -482,7 +483,7 @@ print('ota layout: capacitors')
 
 # MIM capacitors above the array. The top plate leaves on the left in TopMetal1 and drops through
 # TopVia1 beside the plate; the bottom plate leaves on the right in Metal5.
-CAP_TRACKS = ['millp', 'milln', 'outp', 'outn', 'cmsense']
+CAP_TRACKS = ['millp', 'outp', 'cmsense', 'outn', 'milln']
 CAP_CHANNEL = max(P_TOP_RING + 1.0, bar_y(ORDER[-1]) + 0.5) + 1.5
 CAP_BOTTOM = CAP_CHANNEL + 0.8 * len(CAP_TRACKS) + 4.0
 CAPS = [('xccp', 27.5, 'millp', 'outp'), ('xccn', 27.5, 'milln', 'outn'), ('xcsp', 8.2, 'outp', 'cmsense'), ('xcsn', 8.2, 'outn', 'cmsense')]
