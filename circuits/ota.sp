@@ -28,10 +28,10 @@ xmloadn firstn pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=10 ; matches xmloadp
 xmctlp firstp cmfb vdd vdd sg13_lv_pmos w=14u l=0.35u ng=4 ; 20 uA from the output CM loop, twice its diode
 xmctln firstn cmfb vdd vdd sg13_lv_pmos w=14u l=0.35u ng=4 ; matches xmctlp
 * second stage
-xmdrvp outp firstp vdd vdd sg13_lv_pmos w=84u l=0.13u ng=16 ; 230 uA into 3.3 pF, minimum L keeps the first-stage pole high
-xmdrvn outn firstn vdd vdd sg13_lv_pmos w=84u l=0.13u ng=16 ; matches xmdrvp
-xmsinkp outp ibias vss vss sg13_lv_nmos w=80u l=1u ng=40 ; 20 units
-xmsinkn outn ibias vss vss sg13_lv_nmos w=80u l=1u ng=40 ; matches xmsinkp
+xmdrvp outp firstp vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; 4u fingers at minimum L, small gate keeps the first-stage pole above the crossing
+xmdrvn outn firstn vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; matches xmdrvp
+xmsinkp outp ibias vss vss sg13_lv_nmos w=88u l=1u ng=44 ; 22 units, 220 uA sets the output pole against 3.3 pF
+xmsinkn outn ibias vss vss sg13_lv_nmos w=88u l=1u ng=44 ; matches xmsinkp
 * Miller compensation
 * Each long rsil is drawn as bars of 102.5 um in series, one instance a bar, as in the layout.
 xczp1 firstp zp vss rsil w=0.5u l=102.5u b=0 ; 2.8 kohm in two bars, its zero near 55 MHz carries the crossing past the output pole

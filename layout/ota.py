@@ -233,11 +233,11 @@ def width(l, ng):
 # device rows: name, kind, w, l, ng, drain, gate, source, risers {terminal: channel}
 # Sources on the rail (vss in the NMOS rows, vdd in the PMOS row) are tied in Metal1 and get no riser.
 N1 = [
-    ('xmsinkp', 'nmos', 40, 1, 20, 'outp', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
-    ('xmsinkp', 'nmos', 40, 1, 20, 'outp', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
+    ('xmsinkp', 'nmos', 44, 1, 22, 'outp', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
+    ('xmsinkp', 'nmos', 44, 1, 22, 'outp', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
     ('xmtail', 'nmos', 40, 1, 20, 'tail', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
-    ('xmsinkn', 'nmos', 40, 1, 20, 'outn', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
-    ('xmsinkn', 'nmos', 40, 1, 20, 'outn', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
+    ('xmsinkn', 'nmos', 44, 1, 22, 'outn', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
+    ('xmsinkn', 'nmos', 44, 1, 22, 'outn', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
 ]
 N2 = [
     ('xmvsink', 'nmos', 8, 2, 4, 'vsink', 'vsink', 'vss', {'g': 'B', 'd': 'B'}),
@@ -281,7 +281,7 @@ P = [
     ('xmicmrdio', 'pmos', 16, 1, 4, 'icmr', 'icmr', 'vdd', {'g': ('B', 0.26), 'd': 'B'}),
     ('xmcmdio', 'pmos', 7, 0.35, 2, 'cmfb', 'cmfb', 'vdd', {'g': 'B', 'd': 'B'}),
     ('xmcmrdio', 'pmos', 7, 0.35, 2, 'cmref', 'cmref', 'vdd', {'g': ('B', -0.9), 'd': 'B'}),
-    ('xmdrvp', 'pmos', 84, 0.13, 16, 'outp', 'firstp', 'vdd', {'g': 'B', 'd': 'B'}),
+    ('xmdrvp', 'pmos', 64, 0.13, 16, 'outp', 'firstp', 'vdd', {'g': 'B', 'd': 'B'}),
     ('xmctlp', 'pmos', 14, 0.35, 4, 'firstp', 'cmfb', 'vdd', {'g': 'B', 'd': 'B'}),
     ('dummy', 'pmos', 4, 1, 1, 'vdd', 'vdd', 'vdd', {}),
     ('xmloadp', 'pmos', 20, 1, 5, 'firstp', 'pbias', 'vdd', {'g': 'B', 'd': 'B'}),
@@ -290,7 +290,7 @@ P = [
     ('xmloadp', 'pmos', 20, 1, 5, 'firstp', 'pbias', 'vdd', {'g': 'B', 'd': 'B'}),
     ('dummy', 'pmos', 4, 1, 1, 'vdd', 'vdd', 'vdd', {}),
     ('xmctln', 'pmos', 14, 0.35, 4, 'firstn', 'cmfb', 'vdd', {'g': 'B', 'd': 'B'}),
-    ('xmdrvn', 'pmos', 84, 0.13, 16, 'outn', 'firstn', 'vdd', {'g': 'B', 'd': 'B'}),
+    ('xmdrvn', 'pmos', 64, 0.13, 16, 'outn', 'firstn', 'vdd', {'g': 'B', 'd': 'B'}),
     ('xmpbias', 'pmos', 16, 1, 4, 'pbias', 'pbias', 'vdd', {'g': 'B', 'd': 'B'}),
     ('xmcbsrc', 'pmos', 16, 1, 4, 'vcasc', 'pbias', 'vdd', {'g': 'B', 'd': 'B'}),
 ]
@@ -310,7 +310,7 @@ N2_TOP_RING = N2_BASE + 6 + 1.0
 B_BOTTOM = N2_TOP_RING + 1.6
 P_RING = B_BOTTOM + 0.7 * len(CHANNEL_B) + 0.9
 P_BASE = P_RING + 1.0 + 1.0
-P_TOP_RING = P_BASE + 5.25 + 1.3
+P_TOP_RING = P_BASE + 4.0 + 1.3
 channels['A'] = (A_BOTTOM, CHANNEL_A)
 channels['B'] = (B_BOTTOM, CHANNEL_B)
 RAIL = {'vss': None, 'vdd': None}
