@@ -1,6 +1,7 @@
 * ota: open-loop and common-mode loops in integrator load
 
 .include $ROOT/circuits/integrator.sp
+.include $ROOT/circuits/strongarm.sp
 
 * feed the block through the bias block's header, 5 ohm
 .subckt header supply vdd vss
