@@ -25,7 +25,7 @@ CUTS = {('m1', 'm2'): 'via1', ('m2', 'm3'): 'via2', ('m3', 'm4'): 'via3', ('m4',
 SPACE = {'m1': 0.18, 'm2': 0.21, 'm3': 0.21, 'm4': 0.21, 'm5': 0.21}
 GRID = 0.005
 
-# every routed shape with its net, for the spacing check at the end
+# routed shapes with their nets, for the spacing check at the end
 routed = []
 
 
@@ -74,16 +74,14 @@ class Mos:
 
     def __init__(self, name, kind, w, l, ng, d, g, s, x, y, flip=False, dummy=False):
         self.name, self.nets = name, {'d': d, 'g': g, 's': s}
-        self.flip = flip
         self.trans = pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(x, y))
         cell = pcell(kind, {'w': f'{w}u', 'l': f'{l}u', 'ng': ng}, self.trans)
-        self.stripes = [b for b in shapes_of(cell, 'm1')]
+        self.stripes = shapes_of(cell, 'm1')
         fingers = shapes_of(cell, 'poly')
         self.wf = self.stripes[0].top
-        self.left, self.right = 0.0, self.stripes[-1].right + 0.07
-        self.x, self.y = x, y
+        self.x = x
 
-        # gate strap in poly and Metal1 beyond the active, one contact every 0.34 um
+        # strap the gates in poly and Metal1 beyond the active, a contact every 0.34 um
         wf = self.wf
         left, right = fingers[0].left, fingers[-1].right
         if right - left < 0.40:
@@ -95,17 +93,17 @@ class Mos:
         for k in range(count):
             cx = start + k * 0.34
             self.local('cont', cx - 0.08, wf + 0.23, cx + 0.08, wf + 0.39)
-        self.gate = [left - 0.0, right + 0.0]
+        self.gate = [left, right]
         self.local('m1', min(left, start - 0.13), wf + 0.19, max(right, start + (count - 1) * 0.34 + 0.13), wf + 0.45, g)
 
-        # source stripes run out to a Metal1 strap
+        # run the source stripes out to a Metal1 strap
         sources = self.stripes[0::2]
         for stripe in sources:
             self.local('m1', stripe.left, -0.5, stripe.right, 0.0, s)
         self.local('m1', sources[0].left, -0.80, sources[-1].right, -0.50, s)
         self.source = [sources[0].left, sources[-1].right]
 
-        # drains meet a Metal2 strap over the middle of the active
+        # join the drains in Metal2 over the middle of the active
         drains = self.stripes[1::2]
         self.drain = [(drains[0].left + drains[0].right) / 2, (drains[-1].left + drains[-1].right) / 2]
         if dummy:
@@ -115,10 +113,7 @@ class Mos:
             cx = (stripe.left + stripe.right) / 2
             self.local('m1', cx - 0.105, middle - 0.145, cx + 0.105, middle + 0.145, d)
             self.local('via1', cx - 0.095, middle - 0.095, cx + 0.095, middle + 0.095)
-        first, last = drains[0], drains[-1]
-        self.local('m2', (first.left + first.right) / 2 - 0.145, middle - 0.15, (last.left + last.right) / 2 + 0.145, middle + 0.15, d)
-        self.drain = [(first.left + first.right) / 2, (last.left + last.right) / 2]
-        self.drain_xs = [(stripe.left + stripe.right) / 2 for stripe in drains]
+        self.local('m2', self.drain[0] - 0.145, middle - 0.15, self.drain[1] + 0.145, middle + 0.15, d)
 
     def local(self, layer, x1, y1, x2, y2, net=None):
         shape = self.trans * pya.DBox(x1, y1, x2, y2)
@@ -372,7 +367,7 @@ n2, n2_end = place_row(N2, N2_BASE, False, N2_RING + 0.92, N2_TOP_RING + 0.08, 2
 p, p_end = place_row(P, P_BASE, True, P_RING + 0.92, P_TOP_RING + 0.08, 2.0 + (widest - spans[2]) / 2)
 row_end = max(n1_end, n2_end, p_end) + 2.0
 
-# rings
+# tie rings
 ring('ptap1', 0, N1_RING, row_end, N1_TOP_RING + 1.0, 'vss')
 ring('ptap1', 0, N2_RING, row_end, N2_TOP_RING + 1.0, 'vss')
 ring('ntap1', 0, P_RING, row_end, P_TOP_RING + 1.0, 'vdd')
@@ -498,14 +493,14 @@ x = BAR_LEFT + 2.0
 for name, side, top_net, bottom_net in CAPS:
     pcell('cmim', {'w': f'{side}u', 'l': f'{side}u'}, pya.DTrans(pya.DVector(x, CAP_BOTTOM)))
 
-    # top plate out through TopVia1
+    # take the top plate out through TopVia1
     tx, ty = x + 1.34, CAP_BOTTOM - 2.3
     box('topmetal1', x + 0.52, ty - 0.7, x + 2.16, CAP_BOTTOM + 2.0)
     box('topvia1', tx - 0.21, ty - 0.21, tx + 0.21, ty + 0.21)
     box('m5', tx - 0.31, ty - 0.31, tx + 0.31, ty + 0.31, top_net)
     cap_exits.setdefault(top_net, []).append((tx, ty))
 
-    # bottom plate out in Metal5
+    # take the bottom plate out in Metal5
     bx = x + side - 0.7
     box('m5', bx - 0.5, CAP_BOTTOM - 2.3, x + side + 0.6, CAP_BOTTOM - 0.6, bottom_net)
     cap_exits.setdefault(bottom_net, []).append((bx, CAP_BOTTOM - 2.0))
@@ -522,7 +517,7 @@ for net, points in cap_exits.items():
 
 print('ota layout: links')
 
-# resistor terminals on Metal4 stubs to the link column
+# bring the resistor terminals to the link column in Metal4
 link_span = {net: [] for net in LINKS}
 for start, bars, end in SERIES.values():
     for net, name in ((start, bars[0]), (end, bars[-1])):
@@ -532,7 +527,7 @@ for start, bars, end in SERIES.values():
         via(link_x[net], hy, 'm3', 'm4', net)
         link_span[net].append(hy)
 
-# channel tracks run on to the column
+# run the channel tracks on to the column
 for (channel, net), xs in tracks.items():
     if net in link_x:
         xs.append(link_x[net])
