@@ -8,7 +8,7 @@ xmbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 * one unit turned to PMOS. The cascode on vicm holds the turn at the tail's Vds,
 * so the PMOS loads follow the tail current over corners.
 xmpturn turn ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 ; one unit
-xmpturnc pbias vicm turn vss sg13_lv_nmos w=6u l=0.5u ng=1 ; replica of the pair's density
+xmpturnc pbias vicm turn vss sg13_lv_nmos w=6u l=0.5u ng=1 ; holds the turn near the tail's Vds, within 1 mV of output common mode of an exact replica
 xmpbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; PMOS unit, 10 uA (4u fingers)
 
 * input pair
@@ -38,7 +38,7 @@ xczp1 firstp zp vss rsil w=0.5u l=102.5u b=0 ; 2.8 kohm in two bars, its zero ne
 xczp2 zp millp vss rsil w=0.5u l=102.5u b=0 ; second bar of xczp1
 xczn1 firstn zn vss rsil w=0.5u l=102.5u b=0 ; matches xczp1
 xczn2 zn milln vss rsil w=0.5u l=102.5u b=0 ; matches xczp2
-xccp millp outp cap_cmim w=27.5u l=27.5u ; 1.1 pF, unity gain near 270 MHz at tt and above 245 MHz at every corner
+xccp millp outp cap_cmim w=27.5u l=27.5u ; 1.1 pF, unity gain near 275 MHz at tt and above 235 MHz at every corner after extraction
 xccn milln outn cap_cmim w=27.5u l=27.5u ; matches xccp
 * output common-mode sense
 xrsp1 outp rsp1 vss rsil w=0.5u l=102.5u b=0 ; 20.1 kohm in 14 bars
@@ -81,7 +81,7 @@ xmcmrdio cmref cmref vdd vdd sg13_lv_pmos w=7u l=0.35u ng=2 ; matches xmcmdio
 * The sink diode takes only the sense side's current, so the sinks are off while the virtual grounds are low.
 xmicmtaila icmsa ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 2 units a side
 xmicmtailb icmsb ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; matches xmicmtaila
-xrdeg1 icmsa rdeg1 vss rsil w=0.5u l=102.5u b=0 ; 17.1 kohm in 12 bars sets the loop's unity gain near 15 MHz
+xrdeg1 icmsa rdeg1 vss rsil w=0.5u l=102.5u b=0 ; 17.1 kohm in 12 bars sets the loop's unity gain near 17 MHz
 xrdeg2 rdeg1 rdeg2 vss rsil w=0.5u l=102.5u b=0 ; bar 2 of 12
 xrdeg3 rdeg2 rdeg3 vss rsil w=0.5u l=102.5u b=0 ; bar 3 of 12
 xrdeg4 rdeg3 rdeg4 vss rsil w=0.5u l=102.5u b=0 ; bar 4 of 12
