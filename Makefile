@@ -1,9 +1,10 @@
 # ottava
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 BUILD := build
 
-.PHONY: all setup rtl loop review crossed unit signoff pending test clean
+.PHONY: all setup rtl layout picture loop review crossed unit signoff pending test clean
 
 all: rtl
 
@@ -21,12 +22,26 @@ $(BUILD)/rtl/dwa_cosim: rtl/dwa_cosim.sv rtl/dwa_pointer.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ rtl/dwa_cosim.sv rtl/dwa_pointer.sv
 
+# OTA layout and its extraction with the fingers joined
+layout: $(BUILD)/extracted/ota_merged.spice
+
+$(BUILD)/layout/ota.gds: layout/ota.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota.py
+
+$(BUILD)/extracted/ota_merged.spice: $(BUILD)/layout/ota.gds circuits/ota.sp layout/merge_fingers.py
+	signoff extract signoff/ota.toml ota -D joined=
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/ota.spice $@
+
+# OTA layout picture
+picture: $(BUILD)/layout/ota.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+
 # typical loop with a 100 mV tone
 loop: setup rtl
 	$(PYTHON) benches/loop.py --tones 100 --figures mean --plot $(BUILD)/loop_tt.png
 
 # benches that no row judges, at every corner
-review: rtl
+review: rtl layout
 	@for bench in hbridge_noise integrator_wake; do \
 	  for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/ottava.toml $$bench --corner $$corner || exit 1; \
@@ -36,7 +51,7 @@ review: rtl
 # each block's shortest bench at the crossed corners, then the loop at the two worst for k
 CROSSED := ss_cold_bcs ff_slow_hot_wcs ss_slow_hot sf fs
 CROSSED_BENCHES := ota ehmix quantizer code_step comparator_offset integrator_wake
-crossed: setup rtl
+crossed: setup rtl layout
 	@mkdir -p $(BUILD)/crossed
 	@failed=""; \
 	for corner in $(CROSSED); do \
@@ -57,7 +72,7 @@ crossed: setup rtl
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
