@@ -1,7 +1,7 @@
 comparator offset at the summing node
 .include $ROOT/circuits/ehmix.sp
 
-.param vicm={0.55*vdd}
+.param vicm={0.55*vdd} chop=0
 
 * supply behind the header resistance
 vsup sup 0 {vdd}
@@ -13,8 +13,8 @@ ibias 0 ibias 10u
 rbias ibias 0 10meg
 vpd pd 0 0
 
-* LO pins swept as a DC difference, RF pins at the common mode, all through 50 ohm
-vlop lop_src 0 0.8
+* LO pins ramped slowly through the trip points, RF pins at the common mode, all through 50 ohm
+vlop lop_src 0 pwl(0 0.785 100n 0.785 3.1u 0.815)
 vlon lon_src 0 0.8
 rlop lop_src lo_p 50
 rlon lon_src lo_n 50
@@ -22,6 +22,10 @@ vrfp rfp_src 0 0.8
 vrfn rfn_src 0 0.8
 rrfp rfp_src rf_p 50
 rrfn rfn_src rf_n 50
+
+* clk held in one chop state, through the quantizer driver's impedance
+vclk clk_src 0 {chop*vdd}
+rclk clk_src clk 300
 
 * integrator stand-in, virtual grounds held at vicm
 vvgp vgp 0 {vicm}
@@ -32,27 +36,41 @@ isink 0 vsink 10u
 xmsink vsink vsink 0 0 sg13_lv_nmos w=2u l=2u
 
 * the comparators sit in the mixer, loaded by their own drivers
-xdut rf_p rf_n lo_p lo_n vgp vgn vsink ibias pd vdd 0 ehmix
+xdut rf_p rf_n lo_p lo_n clk vgp vgn vsink ibias pd vdd 0 ehmix
+
+.option method=gear reltol=1e-4
+.save v(xdut.sap) v(xdut.san) v(xdut.ap) v(xdut.an) v(vdd)
 
 .control
 set num_threads=1
+let trip = vector(2)
 
-* sweep the LO difference through comparator A's trip points
-let vstart = 0.8 - 0.015
-let vstop = 0.8 + 0.015
-dc vlop $&vstart $&vstop 25u
-
+* ramp the LO difference through comparator A's trip points in each chop state
+* A DC sweep stops at the trip point in some mismatch samples, so the sweep is a transient ramp
+* of 10 uV a ns, slow against the comparator's delay of about 2 ns.
 * The bridge switches on the first output edge and off on the last, and splits its current
 * while both switches conduct, so its threshold is the mean of the two output trip points.
-let vnode = v(xdut.sap) - v(xdut.san)
-let vmid = v(vdd)/2
-let vtop = v(xdut.ap) - vmid
-let vbottom = v(xdut.an) - vmid
-meas dc vtrip_p find vnode when vtop=0 cross=1
-meas dc vtrip_n find vnode when vbottom=0 cross=1
-let cmp_offset_mv = (vtrip_p + vtrip_n)*500
-let cmp_skew_mv = (vtrip_p - vtrip_n)*1000
+let k = 0
+while k < 2
+  alterparam chop = $&k
+  reset
+  tran 1n 3.1u
+  let vnode = v(xdut.sap) - v(xdut.san)
+  let vmid = v(vdd)/2
+  let vtop = v(xdut.ap) - vmid
+  let vbottom = v(xdut.an) - vmid
+  meas tran vtrip_p find vnode when vtop=0 cross=1
+  meas tran vtrip_n find vnode when vbottom=0 cross=1
+  let trip[k] = (vtrip_p + vtrip_n)/2
+  destroy all
+  let k = k + 1
+end
+
+* The chop moves the decision by the static offset in opposite directions in the two states,
+* so their mean is what reaches the duty cycle and their half difference is the raw offset.
+let cmp_offset_mv = (trip[0] + trip[1])*500
+let cmp_static_mv = (trip[0] - trip[1])*500
 echo "cmp_offset_mv = $&cmp_offset_mv"
-echo "cmp_skew_mv = $&cmp_skew_mv"
+echo "cmp_static_mv = $&cmp_static_mv"
 .endc
 .end

@@ -44,8 +44,13 @@ vlkn rfn_src rfn_mid sin(0.8 {-aleak/2} 25meg 0 0 90)
 rrfp rfp_mid rf_p 50
 rrfn rfn_src rf_n 50
 
+* clk as the quantizer sends it, rising 5 ns after each rising LO zero crossing
+vclk clk_src 0 pulse({vdd} 0 15n 100p 100p 19.9n 40n)
+rclk clk_src clk 300
+cclk clk 0 50f
+
 * mixer into the integrator
-xmix rf_p rf_n lo_p lo_n vgp vgn vsink ib_mix pd vdd_mix 0 ehmix
+xmix rf_p rf_n lo_p lo_n clk vgp vgn vsink ib_mix pd vdd_mix 0 ehmix
 xint vgp vgn outp outn vcm vicm vsink ib_ota pd vdd_ota 0 integrator
 
 * quantizer stand-in, three latch inputs a side

@@ -25,6 +25,10 @@ vrfn rfn_src 0 0.8
 rrfp rfp_src rf_p 50
 rrfn rfn_src rf_n 50
 
+* clk held low, through the quantizer driver's impedance
+vclk clk_src 0 0
+rclk clk_src clk 300
+
 * integrator stand-in, virtual grounds held at vicm
 vvgp vgp 0 {vicm}
 vvgn vgn 0 {vicm}
@@ -33,11 +37,14 @@ vvgn vgn 0 {vicm}
 isink 0 vsink 10u
 xmsink vsink vsink 0 0 sg13_lv_nmos w=2u l=2u
 
-xdut rf_p rf_n lo_p lo_n vgp vgn vsink ibias pd vdd 0 ehmix
+xdut rf_p rf_n lo_p lo_n clk vgp vgn vsink ibias pd vdd 0 ehmix
 
 * differential current into vgp as a voltage, 1 V per A
 hout iout 0 poly(2) vvgp vvgn 0 0.5 -0.5
 rout iout 0 1g
+
+* more iterations for the operating point of the clock and latch logic
+.option itl1=1000 rshunt=1e12
 
 .control
 set num_threads=1

@@ -1,48 +1,91 @@
-* open-loop comparator
-.subckt comparator inp inn outp outn vbn pd vdd vss
+* chopped open-loop comparator
+.subckt comparator inp inn outp outn c0 c1 hold holdb vbn pd vdd vss
+
+* input chopper
+* c0 high passes inp to the pair's left gate, c1 high crosses the pair. The summing node sits
+* near 0.8 V, where the PMOS half carries most of the conduction at 1.08 V.
+XM0AN inp c0 gl vss sg13_lv_nmos w=2u l=0.13u
+XM0AP inp c1 gl vdd sg13_lv_pmos w=4u l=0.13u
+XM0BN inn c0 gr vss sg13_lv_nmos w=2u l=0.13u
+XM0BP inn c1 gr vdd sg13_lv_pmos w=4u l=0.13u
+XM0CN inp c1 gr vss sg13_lv_nmos w=2u l=0.13u
+XM0CP inp c0 gr vdd sg13_lv_pmos w=4u l=0.13u
+XM0DN inn c1 gl vss sg13_lv_nmos w=2u l=0.13u
+XM0DP inn c0 gl vdd sg13_lv_pmos w=4u l=0.13u
 
 * preamp
-* 480 um2 a side holds the pair near 0.25 mV sigma
-XM1A o1n inp tail vss sg13_lv_nmos w=240u l=2u ng=12
-XM1B o1p inn tail vss sg13_lv_nmos w=240u l=2u ng=12
+* The chop removes the pair's offset, so it is sized for noise and for a light summing node.
+XM1A o1n gl tail vss sg13_lv_nmos w=40u l=0.5u ng=4 ; 20 um2 a side, about 0.3 pF of gate
+XM1B o1p gr tail vss sg13_lv_nmos w=40u l=0.5u ng=4
 * 200 uA, twenty bias units
 XM1T tail vbn vss vss sg13_lv_nmos w=40u l=2u ng=20
-* 4.5 kohm drops 0.45 V, gain near 8
+* 4.5 kohm drops 0.45 V
 XR1A vdd o1n vss rsil w=0.5u l=333u
 XR1B vdd o1p vss rsil w=0.5u l=333u
 
-* second stage, x falls when inp rises
-* 18 um2 a side, its offset divided by the preamp gain
-XM2A d2a o1n s2a vss sg13_lv_nmos w=12u l=1.5u ng=2
-XM2B x o1p s2a vss sg13_lv_nmos w=12u l=1.5u ng=2
+* second stage, x falls when gl rises
+* The chop removes its offset too, so the pair is small and loads the preamp lightly.
+XM2A d2a o1n s2a vss sg13_lv_nmos w=6u l=0.5u
+XM2B x o1p s2a vss sg13_lv_nmos w=6u l=0.5u
 * 30 uA, three bias units
 XM2T s2a vbn vss vss sg13_lv_nmos w=6u l=2u ng=3
 * Vsg near 0.6 V keeps the pair out of triode
 XM3A d2a d2a vdd vdd sg13_lv_pmos w=10u l=1u
 XM4A x d2a vdd vdd sg13_lv_pmos w=10u l=1u
-* A 10 uA bleed keeps the diode conducting, so the mirror turns off as fast as it turns on
-* and x and y cross within about 50 ps of each other at tt. The copy on x keeps the balance.
+* A 10 uA bleed keeps the diode conducting, so the mirror turns off as fast as it turns on.
+* The copy on x keeps the balance.
 XM5A d2a vbn vss vss sg13_lv_nmos w=2u l=2u
 XM6A x vbn vss vss sg13_lv_nmos w=2u l=2u
 
-* second stage, y rises when inp rises
-XM2C d2b o1p s2b vss sg13_lv_nmos w=12u l=1.5u ng=2
-XM2D y o1n s2b vss sg13_lv_nmos w=12u l=1.5u ng=2
-XM2U s2b vbn vss vss sg13_lv_nmos w=6u l=2u ng=3
-XM3B d2b d2b vdd vdd sg13_lv_pmos w=10u l=1u
-XM4B y d2b vdd vdd sg13_lv_pmos w=10u l=1u
-XM5B d2b vbn vss vss sg13_lv_nmos w=2u l=2u
-XM6B y vbn vss vss sg13_lv_nmos w=2u l=2u
-
 * output inverters
+* Both outputs come from x, one inverter apart, so the two latches see nearly the same instant.
 * weak NMOS lifts the threshold toward the middle of the second stage's swing
-XM8P outp x vdd vdd sg13_lv_pmos w=6u l=0.2u
-XM8N outp x vss vss sg13_lv_nmos w=0.5u l=0.2u
-XM9P outn y vdd vdd sg13_lv_pmos w=6u l=0.2u
-XM9N outn y vss vss sg13_lv_nmos w=0.5u l=0.2u
+XM8P zp x vdd vdd sg13_lv_pmos w=6u l=0.2u
+XM8N zp x vss vss sg13_lv_nmos w=0.5u l=0.2u
+XM9P zn zp vdd vdd sg13_lv_pmos w=2u l=0.13u
+XM9N zn zp vss vss sg13_lv_nmos w=1u l=0.13u
+
+* output chopper, crossed with the input
+XMXAN zp c0 xp vss sg13_lv_nmos w=1u l=0.13u
+XMXAP zp c1 xp vdd sg13_lv_pmos w=2u l=0.13u
+XMXBN zn c0 xn vss sg13_lv_nmos w=1u l=0.13u
+XMXBP zn c1 xn vdd sg13_lv_pmos w=2u l=0.13u
+XMXCN zp c1 xn vss sg13_lv_nmos w=1u l=0.13u
+XMXCP zp c0 xn vdd sg13_lv_pmos w=2u l=0.13u
+XMXDN zn c1 xp vss sg13_lv_nmos w=1u l=0.13u
+XMXDP zn c0 xp vdd sg13_lv_pmos w=2u l=0.13u
+
+* hold latches
+* Each clk edge swaps the crossed output for one comparator delay. The latches are opaque while
+* hold is high, from just before the choppers switch until the comparator has followed.
+XMLAN xp holdb lp vss sg13_lv_nmos w=1u l=0.13u
+XMLAP xp hold lp vdd sg13_lv_pmos w=2u l=0.13u
+XMI1P lpb lp vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMI1N lpb lp vss vss sg13_lv_nmos w=1u l=0.13u
+XMI2P outp lpb vdd vdd sg13_lv_pmos w=6u l=0.13u
+XMI2N outp lpb vss vss sg13_lv_nmos w=3u l=0.13u
+XMFAN outp hold lp vss sg13_lv_nmos w=0.5u l=0.13u
+XMFAP outp holdb lp vdd sg13_lv_pmos w=1u l=0.13u
+
+XMLCN xn holdb ln vss sg13_lv_nmos w=1u l=0.13u
+XMLCP xn hold ln vdd sg13_lv_pmos w=2u l=0.13u
+XMI3P lnb ln vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMI3N lnb ln vss vss sg13_lv_nmos w=1u l=0.13u
+XMI4P outn lnb vdd vdd sg13_lv_pmos w=6u l=0.13u
+XMI4N outn lnb vss vss sg13_lv_nmos w=3u l=0.13u
+XMFBN outn hold ln vss sg13_lv_nmos w=0.5u l=0.13u
+XMFBP outn holdb ln vdd sg13_lv_pmos w=1u l=0.13u
 
 * power-down clamps
 * small, the header has already cut vdd
 XM10A outp pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM10B outn pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* wire estimates
+cw_gl gl vss 5f
+cw_gr gr vss 5f
+cw_xp xp vss 5f
+cw_xn xn vss 5f
+cw_outp outp vss 10f
+cw_outn outn vss 10f
 .ends comparator

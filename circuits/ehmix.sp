@@ -1,5 +1,5 @@
 * even-harmonic additive mixer
-.subckt ehmix rf_p rf_n lo_p lo_n vgp vgn vsink ibias pd vdd vss
+.subckt ehmix rf_p rf_n lo_p lo_n clk vgp vgn vsink ibias pd vdd vss
 
 * summing network
 * 61 ohm LO leg against 415 ohm RF leg, a resistor ratio of 0.147. The comparators' front end, the
@@ -16,9 +16,55 @@ XRFBP rf_p sbp vss rsil w=4u l=237u ; 415 ohm RF leg, ratio 0.147
 XRLBN lo_p sbn vss rsil w=4u l=34u ; 61 ohm LO leg
 XRFBN rf_n sbn vss rsil w=4u l=237u ; 415 ohm RF leg, ratio 0.147
 
-* comparators, A on RF plus LO, each the full 300 uA cell
-XCMPA sap san ap an ibias pd vdd vss comparator
-XCMPB sbp sbn bp bn ibias pd vdd vss comparator
+* clock conditioning
+* The chop phases lag clk by the loaded stage, so hold is up before either chopper switches.
+XMK1P ck1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMK1N ck1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMK2P ck2 ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMK2N ck2 ck1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMK3P ck3 ck2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMK3N ck3 ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCK3 ck3 vss cap_cmim w=4.5u l=4.5u
+XMK4P ck4 ck3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMK4N ck4 ck3 vss vss sg13_lv_nmos w=1u l=0.13u
+XMC0P c0 ck4 vdd vdd sg13_lv_pmos w=6u l=0.13u
+XMC0N c0 ck4 vss vss sg13_lv_nmos w=3u l=0.13u
+XMC1P c1 c0 vdd vdd sg13_lv_pmos w=6u l=0.13u
+XMC1N c1 c0 vss vss sg13_lv_nmos w=3u l=0.13u
+
+* hold window
+* A starved stage delays clk by about 3 ns, longer than the comparator takes to follow a chop
+* edge and far short of the next LO zero crossing, 15 ns after the edge.
+XMT1P st1 vbp vdd vdd sg13_lv_pmos w=15u l=2u
+XMT2P sd ck2 st1 vdd sg13_lv_pmos w=1u l=0.13u
+XMT2N sd ck2 st2 vss sg13_lv_nmos w=0.5u l=0.13u
+XMT1N st2 ibias vss vss sg13_lv_nmos w=2u l=2u
+XCSD sd vss cap_cmim w=6.5u l=6.5u
+XMT3P ckd sd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMT3N ckd sd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMT4P ckdb ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMT4N ckdb ckd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* hold is clk XOR the delayed clk, from three NAND gates
+XMX1A xa ck2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMX1B xa ckdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMX1C xa ck2 xam vss sg13_lv_nmos w=2u l=0.13u
+XMX1D xam ckdb vss vss sg13_lv_nmos w=2u l=0.13u
+XMX2A xb ck1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMX2B xb ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMX2C xb ck1 xbm vss sg13_lv_nmos w=2u l=0.13u
+XMX2D xbm ckd vss vss sg13_lv_nmos w=2u l=0.13u
+XMX3A hold xa vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMX3B hold xb vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMX3C hold xa xhm vss sg13_lv_nmos w=4u l=0.13u
+XMX3D xhm xb vss vss sg13_lv_nmos w=4u l=0.13u
+XMH1P holdb hold vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMH1N holdb hold vss vss sg13_lv_nmos w=2u l=0.13u
+
+* comparators, A on RF plus LO, B on RF minus LO
+* B takes the chop phases the other way round, so that at every LO zero crossing both
+* comparators decide on the same internal edge and their bridges switch together.
+XCMPA sap san ap an c0 c1 hold holdb ibias pd vdd vss comparator
+XCMPB sbp sbn bp bn c1 c0 hold holdb ibias pd vdd vss comparator
 
 * bias
 * unit diode, 10 uA from the bias block
@@ -28,26 +74,27 @@ XMB1 vbp ibias vss vss sg13_lv_nmos w=8u l=2u ng=4
 * 40 uA, 1/7.7 of a source
 XMB2 vbp vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=4
 
-* switch rails
+* switch rails, one set a bridge
 * The switches run in saturation, so a source node stays put whichever virtual ground takes
-* its current and the edge bump moves no charge between them. The PMOS switch gates fall to
-* vpl, about one switch Vsg plus the source's Vdsat below vdd, and the NMOS gates rise to vnh.
-* two units for the PMOS rail diode
-XMB3 vpl ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
-* narrow diode, Vsg near 0.8 V at tt
-XMB4 vpl vpl vdd vdd sg13_lv_pmos w=2.2u l=1u
-* 4 pF absorbs the switch gate charge, 50 mV an edge
-XCPL vpl vdd cap_cmim w=51.6u l=51.6u
-* 20 uA into the NMOS rail diode
-XMB5 vnh vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=2
-* narrow diode, Vgs near 0.87 V at tt
-XMB6 vnh vnh vss vss sg13_lv_nmos w=0.6u l=2u
-XCNH vnh vss cap_cmim w=51.6u l=51.6u
+* its current. The PMOS switch gates fall to vpl, about one switch Vsg plus the source's Vdsat
+* below vdd, and the NMOS gates rise to vnh. Each bridge has its own rails, because a rail
+* shared by both bridges carried one bridge's edge into the other and compressed the transfer.
+XMB3A vpla ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
+XMB4A vpla vpla vdd vdd sg13_lv_pmos w=2.2u l=1u
+XCPLA vpla vdd cap_cmim w=51.6u l=51.6u
+XMB5A vnha vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=2
+XMB6A vnha vnha vss vss sg13_lv_nmos w=0.6u l=2u
+XCNHA vnha vss cap_cmim w=51.6u l=51.6u
+XMB3B vplb ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
+XMB4B vplb vplb vdd vdd sg13_lv_pmos w=2.2u l=1u
+XCPLB vplb vdd cap_cmim w=51.6u l=51.6u
+XMB5B vnhb vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=2
+XMB6B vnhb vnhb vss vss sg13_lv_nmos w=0.6u l=2u
+XCNHB vnhb vss cap_cmim w=51.6u l=51.6u
 
 * drivers, bridge A
-* Each switch closes on the first of the two comparator edges and opens on the last, so a source
-* or sink always has a path and splits its current evenly while both switches conduct.
-* minimum inverters for the complements
+* Each switch closes on the first of the two latch edges and opens on the last, so a source or
+* sink always has a path and splits its current evenly while both switches conduct.
 XMIA1P apb ap vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMIA1N apb ap vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMIA2P anb an vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -55,59 +102,57 @@ XMIA2N anb an vss vss sg13_lv_nmos w=0.5u l=0.13u
 * NOR down to vpl for the PMOS switch gates, strong pull-down so the closing switch leads
 XMRA1A gpa1m ap vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMRA1B gpa1 anb gpa1m vdd sg13_lv_pmos w=3u l=0.13u
-XMRA1C gpa1 ap vpl vss sg13_lv_nmos w=6u l=0.13u
-XMRA1D gpa1 anb vpl vss sg13_lv_nmos w=6u l=0.13u
+XMRA1C gpa1 ap vpla vss sg13_lv_nmos w=6u l=0.13u
+XMRA1D gpa1 anb vpla vss sg13_lv_nmos w=6u l=0.13u
 XMRA2A gpa2m an vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMRA2B gpa2 apb gpa2m vdd sg13_lv_pmos w=3u l=0.13u
-XMRA2C gpa2 an vpl vss sg13_lv_nmos w=6u l=0.13u
-XMRA2D gpa2 apb vpl vss sg13_lv_nmos w=6u l=0.13u
+XMRA2C gpa2 an vpla vss sg13_lv_nmos w=6u l=0.13u
+XMRA2D gpa2 apb vpla vss sg13_lv_nmos w=6u l=0.13u
 * NAND up to vnh for the NMOS switch gates, strong pull-up so the closing switch leads
-XMDA1A gna1 ap vnh vdd sg13_lv_pmos w=10u l=0.13u
-XMDA1B gna1 anb vnh vdd sg13_lv_pmos w=10u l=0.13u
+XMDA1A gna1 ap vnha vdd sg13_lv_pmos w=10u l=0.13u
+XMDA1B gna1 anb vnha vdd sg13_lv_pmos w=10u l=0.13u
 XMDA1C gna1 ap gna1m vss sg13_lv_nmos w=2u l=0.13u
 XMDA1D gna1m anb vss vss sg13_lv_nmos w=2u l=0.13u
-XMDA2A gna2 an vnh vdd sg13_lv_pmos w=10u l=0.13u
-XMDA2B gna2 apb vnh vdd sg13_lv_pmos w=10u l=0.13u
+XMDA2A gna2 an vnha vdd sg13_lv_pmos w=10u l=0.13u
+XMDA2B gna2 apb vnha vdd sg13_lv_pmos w=10u l=0.13u
 XMDA2C gna2 an gna2m vss sg13_lv_nmos w=2u l=0.13u
 XMDA2D gna2m apb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * H-bridge A
-* 314 uA at tt, 15.4 diodes as its drain sits lower than the diode's
 XMSA psa vbp vdd vdd sg13_lv_pmos w=463u l=2u ng=32
-* wide for a Vdsat near 0.14 V at 314 uA
 XMPA1 vgp gpa1 psa vdd sg13_lv_pmos w=96u l=0.13u ng=12
 XMPA2 vgn gpa2 psa vdd sg13_lv_pmos w=96u l=0.13u ng=12
-* NMOS switches, Vdsat near 0.15 V
 XMNA1 vgp gna1 nsa vss sg13_lv_nmos w=32u l=0.13u ng=4
 XMNA2 vgn gna2 nsa vss sg13_lv_nmos w=32u l=0.13u ng=4
-* 31.4 sink units
 XMKA nsa vsink vss vss sg13_lv_nmos w=62.8u l=2u ng=32
 
-* drivers, bridge B, sized as bridge A
+* drivers, bridge B
+* Each switch closes on the first of the two latch edges and opens on the last, so a source or
+* sink always has a path and splits its current evenly while both switches conduct.
 XMIB1P bpb bp vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMIB1N bpb bp vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMIB2P bnb bn vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMIB2N bnb bn vss vss sg13_lv_nmos w=0.5u l=0.13u
-* NOR down to vpl for the PMOS switch gates
+* NOR down to vpl for the PMOS switch gates, strong pull-down so the closing switch leads
 XMRB1A gpb1m bp vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMRB1B gpb1 bnb gpb1m vdd sg13_lv_pmos w=3u l=0.13u
-XMRB1C gpb1 bp vpl vss sg13_lv_nmos w=6u l=0.13u
-XMRB1D gpb1 bnb vpl vss sg13_lv_nmos w=6u l=0.13u
+XMRB1C gpb1 bp vplb vss sg13_lv_nmos w=6u l=0.13u
+XMRB1D gpb1 bnb vplb vss sg13_lv_nmos w=6u l=0.13u
 XMRB2A gpb2m bn vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMRB2B gpb2 bpb gpb2m vdd sg13_lv_pmos w=3u l=0.13u
-XMRB2C gpb2 bn vpl vss sg13_lv_nmos w=6u l=0.13u
-XMRB2D gpb2 bpb vpl vss sg13_lv_nmos w=6u l=0.13u
-* NAND up to vnh for the NMOS switch gates
-XMDB1A gnb1 bp vnh vdd sg13_lv_pmos w=10u l=0.13u
-XMDB1B gnb1 bnb vnh vdd sg13_lv_pmos w=10u l=0.13u
+XMRB2C gpb2 bn vplb vss sg13_lv_nmos w=6u l=0.13u
+XMRB2D gpb2 bpb vplb vss sg13_lv_nmos w=6u l=0.13u
+* NAND up to vnh for the NMOS switch gates, strong pull-up so the closing switch leads
+XMDB1A gnb1 bp vnhb vdd sg13_lv_pmos w=10u l=0.13u
+XMDB1B gnb1 bnb vnhb vdd sg13_lv_pmos w=10u l=0.13u
 XMDB1C gnb1 bp gnb1m vss sg13_lv_nmos w=2u l=0.13u
 XMDB1D gnb1m bnb vss vss sg13_lv_nmos w=2u l=0.13u
-XMDB2A gnb2 bn vnh vdd sg13_lv_pmos w=10u l=0.13u
-XMDB2B gnb2 bpb vnh vdd sg13_lv_pmos w=10u l=0.13u
+XMDB2A gnb2 bn vnhb vdd sg13_lv_pmos w=10u l=0.13u
+XMDB2B gnb2 bpb vnhb vdd sg13_lv_pmos w=10u l=0.13u
 XMDB2C gnb2 bn gnb2m vss sg13_lv_nmos w=2u l=0.13u
 XMDB2D gnb2m bpb vss vss sg13_lv_nmos w=2u l=0.13u
 
-* H-bridge B, sized as bridge A
+* H-bridge B
 XMSB psb vbp vdd vdd sg13_lv_pmos w=463u l=2u ng=32
 XMPB1 vgp gpb1 psb vdd sg13_lv_pmos w=96u l=0.13u ng=12
 XMPB2 vgn gpb2 psb vdd sg13_lv_pmos w=96u l=0.13u ng=12
@@ -127,12 +172,17 @@ XMZ7 gnb1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMZ8 gnb2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * wire estimates
-cw_sap sap vss 10f ; wire estimate
-cw_san san vss 10f ; wire estimate
-cw_sbp sbp vss 10f ; wire estimate
-cw_sbn sbn vss 10f ; wire estimate
-cw_vgp vgp vss 20f ; wire estimate
-cw_vgn vgn vss 20f ; wire estimate
-cw_vsink vsink vss 20f ; wire estimate
-cw_vbp vbp vss 10f ; wire estimate
+cw_sap sap vss 10f
+cw_san san vss 10f
+cw_sbp sbp vss 10f
+cw_sbn sbn vss 10f
+cw_vgp vgp vss 20f
+cw_vgn vgn vss 20f
+cw_vsink vsink vss 20f
+cw_vbp vbp vss 10f
+cw_clk clk vss 5f
+cw_c0 c0 vss 20f
+cw_c1 c1 vss 20f
+cw_hold hold vss 15f
+cw_holdb holdb vss 15f
 .ends ehmix
