@@ -42,37 +42,35 @@ XM6A x vbn vss vss sg13_lv_nmos w=2u l=2u
 * weak NMOS lifts the threshold toward the middle of the second stage's swing
 XM8P zp x vdd vdd sg13_lv_pmos w=6u l=0.2u
 XM8N zp x vss vss sg13_lv_nmos w=0.5u l=0.2u
-XM9P zn zp vdd vdd sg13_lv_pmos w=2u l=0.13u
-XM9N zn zp vss vss sg13_lv_nmos w=1u l=0.13u
+XM9P zn zp vdd vdd sg13_lv_pmos w=4u l=0.13u
+XM9N zn zp vss vss sg13_lv_nmos w=2u l=0.13u
 
 * output chopper, crossed with the input
-XMXAN zp c0 xp vss sg13_lv_nmos w=1u l=0.13u
-XMXAP zp c1 xp vdd sg13_lv_pmos w=2u l=0.13u
-XMXBN zn c0 xn vss sg13_lv_nmos w=1u l=0.13u
-XMXBP zn c1 xn vdd sg13_lv_pmos w=2u l=0.13u
-XMXCN zp c1 xn vss sg13_lv_nmos w=1u l=0.13u
-XMXCP zp c0 xn vdd sg13_lv_pmos w=2u l=0.13u
-XMXDN zn c1 xp vss sg13_lv_nmos w=1u l=0.13u
-XMXDP zn c0 xp vdd sg13_lv_pmos w=2u l=0.13u
+* Everything from here to the bridges is outside the chop, so its devices are wide for matching
+* and its edges sharp.
+XMXAN zp c0 xp vss sg13_lv_nmos w=2u l=0.13u
+XMXAP zp c1 xp vdd sg13_lv_pmos w=4u l=0.13u
+XMXBN zn c0 xn vss sg13_lv_nmos w=2u l=0.13u
+XMXBP zn c1 xn vdd sg13_lv_pmos w=4u l=0.13u
+XMXCN zp c1 xn vss sg13_lv_nmos w=2u l=0.13u
+XMXCP zp c0 xn vdd sg13_lv_pmos w=4u l=0.13u
+XMXDN zn c1 xp vss sg13_lv_nmos w=2u l=0.13u
+XMXDP zn c0 xp vdd sg13_lv_pmos w=4u l=0.13u
 
-* hold latches
-* Each clk edge swaps the crossed output for one comparator delay. The latches are opaque while
-* hold is high, from just before the choppers switch until the comparator has followed.
-XMLAN xp holdb lp vss sg13_lv_nmos w=1u l=0.13u
-XMLAP xp hold lp vdd sg13_lv_pmos w=2u l=0.13u
-XMI1P lpb lp vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMI1N lpb lp vss vss sg13_lv_nmos w=1u l=0.13u
-XMI2P outp lpb vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMI2N outp lpb vss vss sg13_lv_nmos w=3u l=0.13u
+* hold latch
+* Each clk edge swaps the crossed output for one comparator delay. The latch is opaque while
+* hold is high, from just before the choppers switch until the comparator has followed, and
+* its two sides then hold each other through the feedback gates.
+XMLAN xp holdb lp vss sg13_lv_nmos w=2u l=0.13u
+XMLAP xp hold lp vdd sg13_lv_pmos w=4u l=0.13u
+XMLBN xn holdb ln vss sg13_lv_nmos w=2u l=0.13u
+XMLBP xn hold ln vdd sg13_lv_pmos w=4u l=0.13u
+XMI1P outp ln vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMI1N outp ln vss vss sg13_lv_nmos w=4u l=0.13u
+XMI2P outn lp vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMI2N outn lp vss vss sg13_lv_nmos w=4u l=0.13u
 XMFAN outp hold lp vss sg13_lv_nmos w=0.5u l=0.13u
 XMFAP outp holdb lp vdd sg13_lv_pmos w=1u l=0.13u
-
-XMLCN xn holdb ln vss sg13_lv_nmos w=1u l=0.13u
-XMLCP xn hold ln vdd sg13_lv_pmos w=2u l=0.13u
-XMI3P lnb ln vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMI3N lnb ln vss vss sg13_lv_nmos w=1u l=0.13u
-XMI4P outn lnb vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMI4N outn lnb vss vss sg13_lv_nmos w=3u l=0.13u
 XMFBN outn hold ln vss sg13_lv_nmos w=0.5u l=0.13u
 XMFBP outn holdb ln vdd sg13_lv_pmos w=1u l=0.13u
 
