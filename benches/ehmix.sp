@@ -59,7 +59,7 @@ cqn outn 0 30f
 
 .ic v(outp)={vdd/2+vstart/2} v(outn)={vdd/2-vstart/2} v(vgp)={0.55*vdd} v(vgn)={0.55*vdd}
 .option method=gear reltol=1e-4
-.save v(cint_pf) v(outp) v(outn) v(vdd_mix) v(xmix.psa) v(xmix.psb) v(xmix.nsa) v(xmix.nsb) i(vsmix)
+.save v(cint_pf) v(outp) v(outn) v(vdd_mix) v(vgp) v(vgn) v(xmix.psa) v(xmix.psb) v(xmix.nsa) v(xmix.nsb) i(vsmix)
 
 .control
 set num_threads=1
@@ -70,14 +70,18 @@ let margin = vector(6)
 let t1 = 40n
 let t2 = 80n
 
-* Vdsat of the steering source and sink at the operating point
+* Vdsat of the steering source, sink and conducting switches at the operating point
 op
 let vds_source = @n.xmix.xmsa.nsg13_lv_pmos[vdss]
 let vds_sink = @n.xmix.xmka.nsg13_lv_nmos[vdss]
+let vds_pswitch = @n.xmix.xmpa1.nsg13_lv_pmos[vdss]
+let vds_nswitch = @n.xmix.xmna2.nsg13_lv_nmos[vdss]
 let cap_pf = v(cint_pf)
 setplot const
 let vdsat_source = op1.vds_source
 let vdsat_sink = op1.vds_sink
+let vdsat_pswitch = op1.vds_pswitch
+let vdsat_nswitch = op1.vds_nswitch
 let cint = op1.cap_pf*1e-12
 destroy all
 
@@ -97,14 +101,25 @@ while k < 6
   echo "i_mean_ua_$&mv = $&iua"
 
   * drain-source voltage above the operating point's Vdsat, both bridges, through the edges
+  * A switch is held to the higher (PMOS) or lower (NMOS) virtual ground, whichever it drives.
   let psmax = (v(xmix.psa) + v(xmix.psb) + abs(v(xmix.psa) - v(xmix.psb)))/2
+  let psmin = (v(xmix.psa) + v(xmix.psb) - abs(v(xmix.psa) - v(xmix.psb)))/2
+  let nsmax = (v(xmix.nsa) + v(xmix.nsb) + abs(v(xmix.nsa) - v(xmix.nsb)))/2
   let nsmin = (v(xmix.nsa) + v(xmix.nsb) - abs(v(xmix.nsa) - v(xmix.nsb)))/2
+  let vgmax = (v(vgp) + v(vgn) + abs(v(vgp) - v(vgn)))/2
+  let vgmin = (v(vgp) + v(vgn) - abs(v(vgp) - v(vgn)))/2
   let headsrc = v(vdd_mix) - psmax - const.vdsat_source
   let headsnk = nsmin - const.vdsat_sink
+  let headpsw = psmin - vgmax - const.vdsat_pswitch
+  let headnsw = vgmin - nsmax - const.vdsat_nswitch
   meas tran msrc min headsrc from=$&t1 to=$&t2
   meas tran msnk min headsnk from=$&t1 to=$&t2
+  meas tran mpsw min headpsw from=$&t1 to=$&t2
+  meas tran mnsw min headnsw from=$&t1 to=$&t2
   let imean[k] = iua
-  let margin[k] = (msrc + msnk - abs(msrc - msnk))/2*1000
+  let msteer = (msrc + msnk - abs(msrc - msnk))/2
+  let mswitch = (mpsw + mnsw - abs(mpsw - mnsw))/2
+  let margin[k] = (msteer + mswitch - abs(msteer - mswitch))/2*1000
   destroy all
   let k = k + 1
 end
@@ -125,7 +140,7 @@ let c3 = (s2*b3 - s4*b1)/(s2*s6 - s4*s4)
 let mix_cubic = c3/c1
 echo "mix_cubic = $&mix_cubic"
 
-* worst saturation margin over the sweep
+* worst saturation margin over the sweep, sources, sinks and switches
 let sat_margin_mv = vecmin(margin)
 echo "sat_margin_mv = $&sat_margin_mv"
 

@@ -4,19 +4,19 @@
 * input chopper
 * c0 high passes inp to the pair's left gate, c1 high crosses the pair. The summing node sits
 * near 0.8 V, where the PMOS half carries most of the conduction at 1.08 V.
-XM0AN inp c0 gl vss sg13_lv_nmos w=2u l=0.13u
-XM0AP inp c1 gl vdd sg13_lv_pmos w=4u l=0.13u
-XM0BN inn c0 gr vss sg13_lv_nmos w=2u l=0.13u
-XM0BP inn c1 gr vdd sg13_lv_pmos w=4u l=0.13u
-XM0CN inp c1 gr vss sg13_lv_nmos w=2u l=0.13u
-XM0CP inp c0 gr vdd sg13_lv_pmos w=4u l=0.13u
-XM0DN inn c1 gl vss sg13_lv_nmos w=2u l=0.13u
-XM0DP inn c0 gl vdd sg13_lv_pmos w=4u l=0.13u
+XM0AN inp c0 gl vss sg13_lv_nmos w=4u l=0.13u
+XM0AP inp c1 gl vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XM0BN inn c0 gr vss sg13_lv_nmos w=4u l=0.13u
+XM0BP inn c1 gr vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XM0CN inp c1 gr vss sg13_lv_nmos w=4u l=0.13u
+XM0CP inp c0 gr vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XM0DN inn c1 gl vss sg13_lv_nmos w=4u l=0.13u
+XM0DP inn c0 gl vdd sg13_lv_pmos w=16u l=0.13u ng=2
 
 * preamp
 * The chop removes the pair's offset, so it is sized for noise and for a light summing node.
-XM1A o1n gl tail vss sg13_lv_nmos w=40u l=0.5u ng=4 ; 20 um2 a side, about 0.3 pF of gate
-XM1B o1p gr tail vss sg13_lv_nmos w=40u l=0.5u ng=4
+XM1A o1n gl tail vss sg13_lv_nmos w=24u l=0.35u ng=2
+XM1B o1p gr tail vss sg13_lv_nmos w=24u l=0.35u ng=2
 * 200 uA, twenty bias units
 XM1T tail vbn vss vss sg13_lv_nmos w=40u l=2u ng=20
 * 4.5 kohm drops 0.45 V
@@ -48,23 +48,23 @@ XM9N zn zp vss vss sg13_lv_nmos w=2u l=0.13u
 * output chopper, crossed with the input
 * Everything from here to the bridges is outside the chop, so its devices are wide for matching
 * and its edges sharp.
-XMXAN zp c0 xp vss sg13_lv_nmos w=2u l=0.13u
-XMXAP zp c1 xp vdd sg13_lv_pmos w=4u l=0.13u
-XMXBN zn c0 xn vss sg13_lv_nmos w=2u l=0.13u
-XMXBP zn c1 xn vdd sg13_lv_pmos w=4u l=0.13u
-XMXCN zp c1 xn vss sg13_lv_nmos w=2u l=0.13u
-XMXCP zp c0 xn vdd sg13_lv_pmos w=4u l=0.13u
-XMXDN zn c1 xp vss sg13_lv_nmos w=2u l=0.13u
-XMXDP zn c0 xp vdd sg13_lv_pmos w=4u l=0.13u
+XMXAN zp c0 xp vss sg13_lv_nmos w=4u l=0.13u
+XMXAP zp c1 xp vdd sg13_lv_pmos w=8u l=0.13u
+XMXBN zn c0 xn vss sg13_lv_nmos w=4u l=0.13u
+XMXBP zn c1 xn vdd sg13_lv_pmos w=8u l=0.13u
+XMXCN zp c1 xn vss sg13_lv_nmos w=4u l=0.13u
+XMXCP zp c0 xn vdd sg13_lv_pmos w=8u l=0.13u
+XMXDN zn c1 xp vss sg13_lv_nmos w=4u l=0.13u
+XMXDP zn c0 xp vdd sg13_lv_pmos w=8u l=0.13u
 
 * hold latch
 * Each clk edge swaps the crossed output for one comparator delay. The latch is opaque while
 * hold is high, from just before the choppers switch until the comparator has followed, and
 * its two sides then hold each other through the feedback gates.
-XMLAN xp holdb lp vss sg13_lv_nmos w=2u l=0.13u
-XMLAP xp hold lp vdd sg13_lv_pmos w=4u l=0.13u
-XMLBN xn holdb ln vss sg13_lv_nmos w=2u l=0.13u
-XMLBP xn hold ln vdd sg13_lv_pmos w=4u l=0.13u
+XMLAN xp holdb lp vss sg13_lv_nmos w=4u l=0.13u
+XMLAP xp hold lp vdd sg13_lv_pmos w=8u l=0.13u
+XMLBN xn holdb ln vss sg13_lv_nmos w=4u l=0.13u
+XMLBP xn hold ln vdd sg13_lv_pmos w=8u l=0.13u
 XMI1P outp ln vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMI1N outp ln vss vss sg13_lv_nmos w=4u l=0.13u
 XMI2P outn lp vdd vdd sg13_lv_pmos w=8u l=0.13u

@@ -35,7 +35,7 @@ XMC1N c1 c0 vss vss sg13_lv_nmos w=3u l=0.13u
 * hold window
 * A starved stage delays clk by about 3 ns, longer than the comparator takes to follow a chop
 * edge and far short of the next LO zero crossing, 15 ns after the edge.
-XMT1P st1 vbp vdd vdd sg13_lv_pmos w=15u l=2u
+XMT1P st1 vbp vdd vdd sg13_lv_pmos w=22.5u l=2u ng=2
 XMT2P sd ck2 st1 vdd sg13_lv_pmos w=1u l=0.13u
 XMT2N sd ck2 st2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMT1N st2 ibias vss vss sg13_lv_nmos w=2u l=2u
@@ -72,7 +72,7 @@ XMB0 ibias ibias vss vss sg13_lv_nmos w=2u l=2u
 * four units into the source mirror, so that the source gate line settles within the wake-up time
 XMB1 vbp ibias vss vss sg13_lv_nmos w=8u l=2u ng=4
 * 40 uA, 1/7.7 of a source
-XMB2 vbp vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=4
+XMB2 vbp vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=6
 
 * switch rails, one set a bridge
 * The switches run in saturation, so a source node stays put whichever virtual ground takes
@@ -80,16 +80,16 @@ XMB2 vbp vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=4
 * below vdd, and the NMOS gates rise to vnh. Each bridge has its own rails, because a rail
 * shared by both bridges carried one bridge's edge into the other and compressed the transfer.
 XMB3A vpla ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
-XMB4A vpla vpla vdd vdd sg13_lv_pmos w=2.2u l=1u
+XMB4A vpla vpla vdd vdd sg13_lv_pmos w=1.85u l=1u
 XCPLA vpla vdd cap_cmim w=51.6u l=51.6u
-XMB5A vnha vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=2
-XMB6A vnha vnha vss vss sg13_lv_nmos w=0.6u l=2u
+XMB5A vnha vbp vdd vdd sg13_lv_pmos w=45u l=2u ng=3
+XMB6A vnha vnha vss vss sg13_lv_nmos w=0.55u l=2u
 XCNHA vnha vss cap_cmim w=51.6u l=51.6u
 XMB3B vplb ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
-XMB4B vplb vplb vdd vdd sg13_lv_pmos w=2.2u l=1u
+XMB4B vplb vplb vdd vdd sg13_lv_pmos w=1.85u l=1u
 XCPLB vplb vdd cap_cmim w=51.6u l=51.6u
-XMB5B vnhb vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=2
-XMB6B vnhb vnhb vss vss sg13_lv_nmos w=0.6u l=2u
+XMB5B vnhb vbp vdd vdd sg13_lv_pmos w=45u l=2u ng=3
+XMB6B vnhb vnhb vss vss sg13_lv_nmos w=0.55u l=2u
 XCNHB vnhb vss cap_cmim w=51.6u l=51.6u
 
 * drivers, bridge A
@@ -119,9 +119,9 @@ XMDA2C gna2 an gna2m vss sg13_lv_nmos w=2u l=0.13u
 XMDA2D gna2m apb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * H-bridge A
-XMSA psa vbp vdd vdd sg13_lv_pmos w=463u l=2u ng=32
-XMPA1 vgp gpa1 psa vdd sg13_lv_pmos w=96u l=0.13u ng=12
-XMPA2 vgn gpa2 psa vdd sg13_lv_pmos w=96u l=0.13u ng=12
+XMSA psa vbp vdd vdd sg13_lv_pmos w=694.5u l=2u ng=48
+XMPA1 vgp gpa1 psa vdd sg13_lv_pmos w=192u l=0.13u ng=24
+XMPA2 vgn gpa2 psa vdd sg13_lv_pmos w=192u l=0.13u ng=24
 XMNA1 vgp gna1 nsa vss sg13_lv_nmos w=32u l=0.13u ng=4
 XMNA2 vgn gna2 nsa vss sg13_lv_nmos w=32u l=0.13u ng=4
 XMKA nsa vsink vss vss sg13_lv_nmos w=62.8u l=2u ng=32
@@ -153,9 +153,9 @@ XMDB2C gnb2 bn gnb2m vss sg13_lv_nmos w=2u l=0.13u
 XMDB2D gnb2m bpb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * H-bridge B
-XMSB psb vbp vdd vdd sg13_lv_pmos w=463u l=2u ng=32
-XMPB1 vgp gpb1 psb vdd sg13_lv_pmos w=96u l=0.13u ng=12
-XMPB2 vgn gpb2 psb vdd sg13_lv_pmos w=96u l=0.13u ng=12
+XMSB psb vbp vdd vdd sg13_lv_pmos w=694.5u l=2u ng=48
+XMPB1 vgp gpb1 psb vdd sg13_lv_pmos w=192u l=0.13u ng=24
+XMPB2 vgn gpb2 psb vdd sg13_lv_pmos w=192u l=0.13u ng=24
 XMNB1 vgp gnb1 nsb vss sg13_lv_nmos w=32u l=0.13u ng=4
 XMNB2 vgn gnb2 nsb vss sg13_lv_nmos w=32u l=0.13u ng=4
 XMKB nsb vsink vss vss sg13_lv_nmos w=62.8u l=2u ng=32
