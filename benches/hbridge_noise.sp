@@ -16,7 +16,7 @@ rbias ibias 0 10meg
 vpd pd 0 0 ac 1
 
 * LO held at its peak, which sets comparator A high in state 1 and low in state 0
-vlop lop_src 0 {0.8 + 0.25*(2*state - 1)}
+vlop lop_src 0 dc {0.8 + 0.25*(2*state - 1)} ac 1
 vlon lon_src 0 {0.8 - 0.25*(2*state - 1)}
 rlop lop_src lo_p 50
 rlon lon_src lo_n 50
@@ -67,5 +67,24 @@ while k < 2
   destroy all
   let k = k + 1
 end
+
+* comparator A at its crossing, preamp output noise referred to the summing node
+* The noise is integrated over the whole preamp response and divided by its gain at 1 kHz,
+* which is the noise each LO zero crossing samples. The comparator is a clocked circuit and
+* ngspice has no periodic noise, so this is an estimate from its operating point.
+alterparam state = 0.5
+reset
+op
+noise v(xdut.xcmpa.o1p, xdut.xcmpa.o1n) vlop dec 20 1k 100g
+setplot noise2
+let outrms = onoise_total
+setplot const
+let cmp_out = noise2.outrms
+ac lin 1 1k 1k
+let gain = abs(v(xdut.xcmpa.o1p) - v(xdut.xcmpa.o1n))/abs(v(xdut.sap) - v(xdut.san))
+let cmp_noise_uv = const.cmp_out/gain[0]*1e6
+let cmp_gain = gain[0]
+echo "cmp_gain = $&cmp_gain"
+echo "cmp_noise_uv = $&cmp_noise_uv"
 .endc
 .end

@@ -10,4 +10,4 @@ The mixer carries most of it. `signoff sim signoff/ottava.toml ehmix --corner tt
 
 ## Fix
 
-Not fixed yet; the row stays pending with its figure. The edge asymmetry scales with the edges' duration, so faster comparator outputs and drivers, or swapping the two comparators' roles between LO periods so that their asymmetry alternates in sign, are the candidates. The offset budget in the plan has no term for dynamic offset, and the comparator offset bench needs a dynamic companion (a slow LO sweep through the crossing with mismatch) before the budget can be split.
+Both comparators are chopped on clk, with the crossed output held across each chop edge, so their offset and their rise and fall asymmetry leave the duty cycle. The split by device group and what is left after the chop are in the note on the mixer's offset by device group. The comparator duty-cycle bench (`signoff sim signoff/ottava.toml comparator_dynamic --corner tt -j 2`, 20 samples, schematic) now carries the dynamic part: 0.69 mV sigma at the RF port chopped, against 19 mV with clk held.
