@@ -2,19 +2,19 @@
 .subckt ehmix rf_p rf_n lo_p lo_n clk vgp vgn vsink ibias pd vdd vss
 
 * summing network
-* 61 ohm LO leg against 512 ohm RF leg, a resistor ratio of 0.119 and a summing weight of 0.107.
+* 61 ohm LO leg against 500 ohm RF leg, a resistor ratio of 0.122 and a summing weight of 0.109.
 * The light chopped front end loads the summing nodes far less than the first cut's 480 um2 pairs,
 * so the weight sits below the plan's 0.12 to give the design slope, 12 uA of mean bridge current
 * at 125 mV with 10 uA into ibias (mixer bench at tt).
 XRLAP lo_p sap vss rsil w=4u l=34u ; 61 ohm LO leg
-XRFAP rf_p sap vss rsil w=4u l=292u ; 512 ohm RF leg, ratio 0.119
+XRFAP rf_p sap vss rsil w=4u l=285u ; 500 ohm RF leg, ratio 0.122
 XRLAN lo_n san vss rsil w=4u l=34u ; 61 ohm LO leg
-XRFAN rf_n san vss rsil w=4u l=292u ; 512 ohm RF leg, ratio 0.119
+XRFAN rf_n san vss rsil w=4u l=285u ; 500 ohm RF leg, ratio 0.122
 * comparator B sees RF minus LO
 XRLBP lo_n sbp vss rsil w=4u l=34u ; 61 ohm LO leg
-XRFBP rf_p sbp vss rsil w=4u l=292u ; 512 ohm RF leg, ratio 0.119
+XRFBP rf_p sbp vss rsil w=4u l=285u ; 500 ohm RF leg, ratio 0.122
 XRLBN lo_p sbn vss rsil w=4u l=34u ; 61 ohm LO leg
-XRFBN rf_n sbn vss rsil w=4u l=292u ; 512 ohm RF leg, ratio 0.119
+XRFBN rf_n sbn vss rsil w=4u l=285u ; 500 ohm RF leg, ratio 0.122
 
 * clock conditioning
 * The chop phases lag clk by the loaded stage, so hold is up before either chopper switches.
