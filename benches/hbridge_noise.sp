@@ -82,8 +82,8 @@ setplot const
 let cmp_out = noise2.outrms
 ac lin 1 1k 1k
 let gain = abs(v(xdut.xcmpa.o1p) - v(xdut.xcmpa.o1n))/abs(v(xdut.sap) - v(xdut.san))
-let cmp_noise_uv = const.cmp_out/gain[0]*1e6
-let cmp_gain = gain[0]
+let cmp_noise_uv = const.cmp_out/gain*1e6
+let cmp_gain = gain
 echo "cmp_gain = $&cmp_gain"
 echo "cmp_noise_uv = $&cmp_noise_uv"
 .endc
