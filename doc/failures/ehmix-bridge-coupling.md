@@ -16,7 +16,7 @@ The runs below were scratch copies of the mixer bench under `build/`, each with 
 | held, rails, source gate, sink gate and supply ideal | 109.3 | 109.9 |
 | held, one rail set a bridge, sink gate ideal | 110.0 | 109.4 |
 
-Holding the virtual grounds did not remove the kink, so neither the integrator nor the edge bump caused it. With ideal voltages on the shared bias lines the transfer was straight. At small amplitude both bridges switch within a few tens of ps of each other. Every edge kicks the shared switch rails (vpl and vnh) and, through the switch nodes, the sink gate line vsink, and the kick moves the other bridge's current for several ns. Whether a kick lands before or after the other bridge's edge depends on the sign of the RF, which gives a step in the transfer at zero that reads as compression. The comparator outputs' duty cycle itself was straight within 0.1 % over the same sweep.
+Holding the virtual grounds did not remove the kink, so neither the integrator nor the edge bump caused it. With ideal voltages on the shared bias lines the transfer was straight. At small amplitude both bridges switch within a few tens of ps of each other. Every edge kicks the shared switch rails (vpl and vnh) and, through the switch nodes, the sink gate line vsink, and the kick moves the other bridge's current for several ns. Whether a kick lands before or after the other bridge's edge depends on the sign of the RF, which gives a step in the transfer at zero that reads as compression. The comparator outputs' duty cycle itself was straight within 0.1 % from 5 to 60 mV.
 
 Chopping added a second source. Comparator A sees +LO and B sees -LO, so with the same chop phase they decide at each crossing on opposite internal edges, whose delays differ by about 0.5 ns. Their bridges then switched that far apart at every crossing, the edge bump grew to 190 mV at 100 mV, and the steering devices left saturation by 150 mV.
 
@@ -24,4 +24,17 @@ Chopping added a second source. Comparator A sees +LO and B sees -LO, so with th
 
 Each bridge has its own switch rails, and comparator B takes the chop phases the other way round, so both decide on the same internal edge. The mixer bench (`signoff sim signoff/ottava.toml ehmix --corner tt -j 2`) then gave mix_cubic of -0.19 at tt and 50 to 100 mV gains within 0.3 % of each other, c near 0.005.
 
-What is left varies with the corner and with the front end: the final design gives the mix_cubic figures in the mixer's corner table of the report. A copy with an ideal comparator core (a tanh of the pair's gate voltages) and one with clk held still show a duty-cycle compression of about 2 % at the comparator outputs at tt, so the remainder sits in the input network or the latch path and is not the comparators' speed. A stiffer sink gate line (its own low-pass in each bridge) was not tried, because it adds a pole to the input common-mode loop.
+What is left varies with the corner. The final design gives, with the same bench and `benches/crossed.toml` for the crossed corners (c from the 0, 50 and 100 mV means of the mixer bench, in full scale of 12 uA):
+
+| Corner | mix_cubic, per V^2 | c |
+|---|---|---|
+| tt | -0.76 | 0.020 |
+| ss_cold | +0.07 | -0.013 |
+| ff_hot | -1.20 | 0.027 |
+| ff_slow_hot_wcs | -1.05 | 0.018 |
+| ss_cold_bcs | +0.06 | -0.014 |
+| ss_slow_hot | +1.09 | -0.037 |
+| sf | -1.40 | 0.033 |
+| fs | -0.30 | 0.002 |
+
+This misses the design aim (mix_cubic near 0.3 and c of 0.005). With held virtual grounds, a copy with an ideal comparator core (a tanh of the pair's gate voltages) and one with clk held both still compress the comparator outputs' duty cycle by about 2 % from 25 to 125 mV at tt, against 0.2 % for an ideal limiter on the same summing network. Ideal supply, bias lines, sink gate, source impedance and linear resistors in place of rsil each left it in place, and so did a faster preamp or second stage. The remainder therefore sits in the input chopper or the latch path, and it is not found yet. Under mismatch the cubic term also spreads (1.64 per V^2 sigma over 20 samples at tt), because a sample's offset moves the kink.
