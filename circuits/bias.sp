@@ -1,6 +1,23 @@
 * Bias, references and supply headers
 
-.subckt bias iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm
+.subckt bias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm
+Xcore iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm refx refs vdd_b bias_core
+Xload refx refs clk pd vdd_b vss switched_load
+.ends bias
+
+* Operating-point variant
+* A switched capacitor carries no current at DC, so .op, .ac and .noise benches use this one. An rsil
+* of 12.9 kohm, near 1 / (4 f_LO C_s) because each capacitor's voltage ramps from zero to twice V_R,
+* stands in for the capacitors and their switches. It matches the settled transient at tt only: the
+* switched load draws a current that follows R C, the rsil one that follows iref alone.
+.subckt bias_rsil iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm
+Xcore iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm refx refs vdd_b bias_core
+XRvar refx vss vss rsil w=0.5u l=47u b=19 ; 12.9 kohm
+XRsense refx refs vss rsil w=0.5u l=50.6u b=9 ; stands in for the sense switches
+cw_clk clk vss 10f ; wire estimate
+.ends bias_rsil
+
+.subckt bias_core iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm refx refs vdd_b
 
 * always-on inverter for pdb
 XMIP pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u          ; static, long L for low leakage
@@ -22,22 +39,70 @@ XCQNT vdd_qnt vss cap_cmim w=30u l=30u                  ; latch and clock edges
 XCB vdd_b vss cap_cmim w=20u l=20u
 
 * iref input, opened in power-down
-XMSW iref pdb nref vss sg13_lv_nmos w=4u l=0.13u        ; series switch, 10 uA at a few mV
-XMREF nref nref vss vss sg13_lv_nmos w=4u l=2u          ; 10 uA diode
+* The switch sits below the cascode diode, where its source is low enough to turn it fully on at 1.08 V.
+XMREFC iref iref nsw vss sg13_lv_nmos w=8u l=0.5u       ; cascode diode
+XMSW nsw pdb nref vss sg13_lv_nmos w=4u l=0.13u         ; series switch, 10 uA at a few mV
+XMREF nref nref vss vss sg13_lv_nmos w=8u l=2u          ; 10 uA diode
 XMPDN nref pd vss vss sg13_lv_nmos w=0.3u l=0.5u        ; hold the mirror off in power-down
+cw_iref iref vss 50f                                    ; wire estimate, pin
+cw_nsw nsw vss 5f                                       ; wire estimate
 
 * NMOS to PMOS mirror
-XMN1 pbias nref vss vss sg13_lv_nmos w=4u l=2u          ; 10 uA
-XMPD pbias pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u    ; PMOS diode, L 2u for matching
+* The cascode holds the copy's drain at nref. Without it the copy read 10.8 uA for 10 at tt. The copy
+* is doubled to charge the pbias gate line, about 1 pF, within 30 ns of wake-up.
+XMN1 ncas nref vss vss sg13_lv_nmos w=16u l=2u ng=2     ; 20 uA
+XMN1C pbias iref ncas vss sg13_lv_nmos w=16u l=0.5u ng=2 ; twice XMREFC
+XMPD pbias pbias vdd_b vdd_b sg13_lv_pmos w=20u l=2u ng=2 ; PMOS diode, two 10 uA units
 
-* block currents, 10 uA each
-XMMIX ib_mix pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u
+* iref copies for the OTA and the quantizer ladder
 XMOTA ib_ota pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u
 XMQNT ib_qnt pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u
-XMDAC ib_dac pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u
-cw_ib_mix ib_mix vss 30f                                ; wire estimate
 cw_ib_ota ib_ota vss 30f                                ; wire estimate
 cw_ib_qnt ib_qnt vss 30f                                ; wire estimate
+
+* reference voltage
+* Two units of the quantizer ladder's rsil, so V_R tracks the thresholds over every corner. V_R is
+* 0.14 V at tt, which leaves the amplifier's degeneration and tail headroom at 1.08 V, 85 C and wcs.
+XMVR vr pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u       ; 10 uA, drain near the ladder's
+XRR1 vr vr1 vss rsil w=0.5u l=50.6u b=9                 ; ladder unit
+XRR2 vr1 vss vss rsil w=0.5u l=50.6u b=9                ; ladder unit
+XCVR vr vss cap_cmim w=10u l=10u
+
+* reference amplifier
+* Holds the mean of refs, the charging capacitor's own voltage, at vr. Degeneration throughout sets
+* the loop gain for a decay of about one LO period a step, and the 20 uA tail slews vctl within 60 ns.
+XMAT atail pbias vdd_b vdd_b sg13_lv_pmos w=20u l=2u    ; 20 uA tail, two iref units
+XRAS1 atail as1 vss rsil w=0.5u l=50.6u b=19            ; degeneration, two ladder units
+XRAS2 atail as2 vss rsil w=0.5u l=50.6u b=19            ; degeneration, two ladder units
+XMA1 adio vr as1 vdd_b sg13_lv_pmos w=8u l=1u           ; senses vr
+XMA2 vctl refs as2 vdd_b sg13_lv_pmos w=8u l=1u         ; senses refs
+XMAL1 adio adio vss vss sg13_lv_nmos w=8u l=1u
+XMAL2 vctl adio vss vss sg13_lv_nmos w=8u l=1u
+XCC vctl vss cap_cmim w=24u l=24u                       ; 0.87 pF, sets the loop gain
+XMOFFC vctl pd vss vss sg13_lv_nmos w=0.3u l=0.5u       ; gate to its off rail in power-down
+
+* turn to the PMOS reference
+* XMT runs at the load's density, so vctl balances at the load's gate voltage with no systematic offset.
+XMT vgsc vctl vss vss sg13_lv_nmos w=8u l=1u
+XRDP vdd_b sp vss rsil w=0.5u l=50.6u b=9               ; degeneration
+XMP vgsc vgsc sp vdd_b sg13_lv_pmos w=10u l=2u          ; PMOS diode of the reference
+XMOFF vgsc pdb vdd_b vdd_b sg13_lv_pmos w=0.3u l=0.5u   ; gate to its off rail in power-down
+
+* reference source
+* Degenerated alike with its copies, so they match at unequal drain voltages and the ripple is mirrored linearly.
+XRDSC vdd_b ssc vss rsil w=0.5u l=50.6u b=9             ; degeneration
+XMSC refx vgsc ssc vdd_b sg13_lv_pmos w=10u l=2u        ; feeds the switched load
+XCH refx vss cap_cmim w=8u l=8u                         ; holds refx through the non-overlap gaps
+
+* filtered copies for the DAC and the mixer
+XRF vgsc vgsf vss rsil w=0.5u l=101.2u b=19             ; 28 kohm, 17 ns with XCF
+XCF vgsf vdd_b cap_cmim w=20u l=20u
+XMOFFF vgsf pdb vdd_b vdd_b sg13_lv_pmos w=0.3u l=0.5u  ; gate to its off rail in power-down
+XRDDAC vdd_b sdac vss rsil w=0.5u l=50.6u b=9
+XMDAC ib_dac vgsf sdac vdd_b sg13_lv_pmos w=10u l=2u
+XRDMIX vdd_b smix vss rsil w=0.5u l=50.6u b=9
+XMMIX ib_mix vgsf smix vdd_b sg13_lv_pmos w=10u l=2u
+cw_ib_mix ib_mix vss 30f                                ; wire estimate
 cw_ib_dac ib_dac vss 30f                                ; wire estimate
 
 * vicm = 0.55 vdd and vcm = 0.5 vdd, 24 kohm string
@@ -49,4 +114,51 @@ XCVICM vicm vss cap_cmim w=15u l=15u
 cw_vcm vcm vss 40f                                      ; wire estimate
 cw_vicm vicm vss 40f                                    ; wire estimate
 
-.ends bias
+.ends bias_core
+
+* Switched-capacitor load of the reference
+* Two capacitors take turns on refx, one each clk phase, and each is emptied while the other charges, so
+* refx draws 2 f_LO C_s times its end voltage with the ripple at twice the LO.
+.subckt switched_load refx refs clk pd vdd vss
+
+* clk buffer
+XMB1P clkn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMB1N clkn clk vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMB2P clkp clkn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMB2N clkp clkn vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* non-overlapping phases, pha while clk is low
+XMNA1 pham clkp vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNA2 pha phbd pham vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNA3 pha clkp vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMNA4 pha phbd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMNB1 phbm clkn vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNB2 phb phad phbm vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNB3 phb clkn vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMNB4 phb phad vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMDA1P phai pha vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMDA1N phai pha vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMDA2P phad phai vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMDA2N phad phai vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMDB1P phbi phb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMDB1N phbi phb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMDB2P phbd phbi vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMDB2N phbd phbi vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* switched capacitors
+XSA refx pha capa vss sg13_lv_nmos w=4u l=0.13u         ; connects C_a while clk is low
+XKA refs pha capa vss sg13_lv_nmos w=0.5u l=0.13u       ; senses C_a, no current so no drop
+XDA capa phb vss vss sg13_lv_nmos w=4u l=0.13u          ; empties C_a while clk is high
+XCA capa vss cap_cmim w=24.5u l=24.5u                   ; C_s, 0.9 pF for 11 uA at tt
+XSB refx phb capb vss sg13_lv_nmos w=4u l=0.13u         ; connects C_b while clk is high
+XKB refs phb capb vss sg13_lv_nmos w=0.5u l=0.13u       ; senses C_b
+XDB capb pha vss vss sg13_lv_nmos w=4u l=0.13u          ; empties C_b while clk is low
+XCB capb vss cap_cmim w=24.5u l=24.5u                   ; matches XCA
+
+* power-down clamps
+XMPA pha pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPB phb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+cw_clk clk vss 10f                                      ; wire estimate
+cw_refs refs vss 5f                                     ; wire estimate
+.ends switched_load

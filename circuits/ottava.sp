@@ -2,7 +2,7 @@
 
 .subckt ottava vdd vss rf_p rf_n lo_p lo_n iref pd q0 q1 q2 clk_out
 
-Xbias iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm bias
+Xbias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm bias
 Xmix rf_p rf_n lo_p lo_n vgp vgn vsink ib_mix pd vdd_mix vss ehmix
 Xint vgp vgn intp intn vcm vicm vsink ib_ota pd vdd_ota vss integrator
 Xqnt intp intn lo_p lo_n q0 q1 q2 clk clk_b ib_qnt vcm pd vdd_qnt vss quantizer
