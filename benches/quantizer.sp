@@ -1,4 +1,4 @@
-Quantizer thresholds, clock delay and decision time
+Quantizer gain: thresholds and code step at one corner
 
 .param tper=40n
 .param ramp=0 fine=0 toggle=0
@@ -6,19 +6,20 @@ Quantizer thresholds, clock delay and decision time
 .param found0=-0.133 found1=0 found2=0.133
 .param window=6m overdrive=1m
 
-* supply through the header stand-in
+* supply, iref from a PMOS mirror on the bench supply
 vsupply supply 0 {vdd}
-rheader supply vdd 5
-cdecouple vdd 0 20p
+rsupply supply vdd 0.2
 vhalf half 0 {vdd/2}
+vbench vbench 0 {vdd}
+iset iset_gate 0 10u
+XMbench_diode iset_gate iset_gate vbench vbench sg13_lv_pmos w=20u l=2u
+XMbench_out iref iset_gate vbench vbench sg13_lv_pmos w=20u l=2u
 
-* bias block stand-in: PMOS mirror of a 10 uA reference
-vbiassupply biassupply 0 {vdd}
-iref biasgate 0 10u
-XMbiasdiode biasgate biasgate biassupply biassupply sg13_lv_pmos w=4u l=2u ng=1
-XMbiasout ibias biasgate biassupply biassupply sg13_lv_pmos w=4u l=2u ng=1
+* bias block, whose ladder current and reference both come from iref
+Xbias iref pd pdb clk vdd 0 vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcmbias vicm bias
+XMload_mix ib_mix ib_mix 0 0 sg13_lv_nmos w=2u l=2u
 
-* vcm divider stand-in, 50 kohm source, sensed for the ladder's DC current
+* vcm divider stand-in for the quantizer, 50 kohm source, sensed for the ladder's DC current
 vdividersupply dividersupply 0 {vdd}
 rdividertop dividersupply vcmsource 100k
 rdividerbottom vcmsource 0 100k
@@ -66,7 +67,25 @@ rintn sourcen intn 300
 cintp intp 0 100f
 cintn intn 0 100f
 
-Xquantizer intp intn lo_p lo_n q0 q1 q2 clk clk_b ibias vcm pd vdd 0 quantizer
+Xquantizer intp intn lo_p lo_n q0 q1 q2 clk clk_b ib_qnt vcm pd vdd_qnt 0 quantizer
+
+* DAC into the integrator for the code step, with three latch inputs a side as load
+* Unit 0 toggles every period and unit 1 stays set, so the count alternates between 2 and 1.
+Xint vgp vgn outp outn vcmbias vicm vsink ib_ota pd vdd_ota 0 integrator
+Xdac sel0 sel1 sel2 vgp vgn vsink ib_dac pd vdd_dac 0 dac
+cqp outp 0 40f
+cqn outn 0 40f
+vsel0 sel0 0 pulse(0 {vdd} 20n 0.2n 0.2n 39.8n 80n)
+vsel1 sel1 0 {vdd}
+vsel2 sel2 0 0
+
+* start at the common modes with every latch holding a zero
+* A latch left free is bistable in the operating point, which then converged only through the
+* transient fallback.
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={0.55*vdd} v(vgn)={0.55*vdd}
+.ic v(q0)=0 v(xquantizer.q0b)={vdd} v(xquantizer.xlatch0.op)={vdd} v(xquantizer.xlatch0.on)=0
+.ic v(q1)=0 v(xquantizer.q1b)={vdd} v(xquantizer.xlatch1.op)={vdd} v(xquantizer.xlatch1.on)=0
+.ic v(q2)=0 v(xquantizer.q2b)={vdd} v(xquantizer.xlatch2.op)={vdd} v(xquantizer.xlatch2.on)=0
 
 * pointer logic inputs, 10 fF each plus 10 fF of wire
 cq0 q0 0 20f
@@ -78,9 +97,10 @@ cclkb clk_b 0 40f
 cclk clk 0 20f
 
 .include $ROOT/circuits/quantizer.sp
+.include $ROOT/circuits/integrator.sp
 
 .option method=gear reltol=1e-4
-.save v(half) v(clk) v(q0) v(q1) v(q2) v(lo_p) v(lo_n) v(sourcep) v(sourcen) i(vsupply) i(vsensevcm) v(vcm)
+.save v(half) v(clk) v(q0) v(q1) v(q2) v(lo_p) v(lo_n) v(sourcep) v(sourcen) i(vsensevcm) v(vcm) v(outp) v(outn)
 
 .control
 set num_threads=1
@@ -107,12 +127,10 @@ let clk_high_ns = (tclkfall - tclk)*1e9
 
 * average supply and vcm over 50 cycles
 let window_end = ramp_start + 50*period
-meas tran isupply avg i(vsupply) from=$&ramp_start to=$&window_end
 meas tran ivcm avg i(vsensevcm) from=$&ramp_start to=$&window_end
 meas tran vcmmax max v(vcm) from=$&ramp_start to=$&window_end
 meas tran vcmmin min v(vcm) from=$&ramp_start to=$&window_end
 let vcm_ripple_mv = (vcmmax - vcmmin)*1e3
-let quantizer_ua = -isupply*1e6
 let vcm_na = ivcm*1e9
 
 * take each threshold between the deciding edge and the one before
@@ -129,7 +147,6 @@ end
 echo "quantizer: coarse thresholds $&coarse_q0 $&coarse_q1 $&coarse_q2 V"
 echo "clk_delay_ns = $&clk_delay_ns"
 echo "clk_high_ns = $&clk_high_ns"
-echo "quantizer_ua = $&quantizer_ua"
 echo "vcm_na = $&vcm_na"
 echo "vcm_ripple_mv = $&vcm_ripple_mv"
 
@@ -167,12 +184,10 @@ let thr0_mv = found_q0*1e3
 let thr1_mv = found_q1*1e3
 let thr2_mv = found_q2*1e3
 let thr_spacing_mv = (thr2_mv - thr0_mv)/2
-let k_ratio = 200/thr_spacing_mv
 echo "thr0_mv = $&thr0_mv"
 echo "thr1_mv = $&thr1_mv"
 echo "thr2_mv = $&thr2_mv"
 echo "thr_spacing_mv = $&thr_spacing_mv"
-echo "k_ratio = $&k_ratio"
 
 * alternate 1 mV of overdrive around each threshold
 echo "quantizer: decisions at 1 mV overdrive"
@@ -185,7 +200,7 @@ alterparam found0 = $f0
 alterparam found1 = $f1
 alterparam found2 = $f2
 reset
-tran 0.5n 1.0u
+tran 0.5n 1.02u
 rusage trantime
 meas tran vh find v(half) at=1n
 
@@ -213,6 +228,20 @@ foreach output q0 q1 q2
   let index = index + 1
 end
 echo "decide_ns = $&decide_ns"
+
+* code step, count 2 from 820 to 860 ns and count 1 from 860 to 900 ns
+* The reference has settled from its operating point by then, and each interval spans one LO period,
+* so its ripple at twice the LO drops out.
+let vd = v(outp) - v(outn)
+unlet va vb vc
+meas tran va find vd at=820.5n
+meas tran vb find vd at=860.5n
+meas tran vc find vd at=900.5n
+let code_step_mv = 1e3 * ((vc - vb) - (vb - va))
+let k_ratio = code_step_mv/thr_spacing_mv
+echo "code_step_mv = $&code_step_mv"
+echo "k_ratio = $&k_ratio"
+shell sh $ROOT/benches/cpu_time.sh
 
 .endc
 .end

@@ -24,7 +24,7 @@ set num_threads=1
 
 * Loosen the truncation tolerance that the co-simulation bridges cut to 1, as the loop decks do.
 set xtrtol=3
-save i(vsupply) i(viref) v(cm) v(xdut.intp) v(xdut.intn)
+save i(vsupply) i(viref) v(cm) v(xdut.intp) v(xdut.intn) @n.xdut.xdac.xunit0.xms.nsg13_lv_pmos[ids] @n.xdut.xbias.xcore.xmdac.nsg13_lv_pmos[ids]
 tran 0.25n 2.4u
 
 * power-down current, vdd and iref together
@@ -55,5 +55,37 @@ meas tran cm_high max v(cm) from=2.0u to=2.4u
 meas tran cm_low min v(cm) from=2.0u to=2.4u
 let cm_ripple_mv = 1e3 * (cm_high - cm_low)
 print cm_ripple_mv
+
+* reference and DAC unit start-up, each averaged over LO periods
+* The unit's source current is taken from its device, so the measure loads nothing. Its first period
+* shows the reference starting from zero, and every period from 400 ns after release on must sit
+* within the row's band of its final value.
+let unit = abs(@n.xdut.xdac.xunit0.xms.nsg13_lv_pmos[ids])
+let reference = abs(@n.xdut.xbias.xcore.xmdac.nsg13_lv_pmos[ids])
+let unit_final = 0
+let unit_first = 0
+let reference_final = 0
+let reference_first = 0
+meas tran unit_final avg unit from=2.0u to=2.4u
+meas tran unit_first avg unit from=1.0u to=1.04u
+meas tran reference_final avg reference from=2.0u to=2.4u
+meas tran reference_first avg reference from=1.0u to=1.04u
+let unit_final_ua = unit_final * 1e6
+let unit_first_ua = unit_first * 1e6
+let reference_final_ua = reference_final * 1e6
+let reference_first_ua = reference_first * 1e6
+print unit_first_ua unit_final_ua reference_first_ua reference_final_ua
+let start = 1.4e-6
+let worst = 1e9 * (unit_final le 0)
+while start < 2.35e-6
+  let stop = start + 40e-9
+  let unit_period = 1e9
+  meas tran unit_period avg unit from=$&start to=$&stop
+  let error = abs(unit_period / unit_final - 1)
+  let worst = (error gt worst) * error + (error le worst) * worst
+  let start = stop
+end
+let unit_error_pct = 100 * worst
+print unit_error_pct
 .endc
 .end
