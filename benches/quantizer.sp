@@ -188,6 +188,7 @@ echo "thr0_mv = $&thr0_mv"
 echo "thr1_mv = $&thr1_mv"
 echo "thr2_mv = $&thr2_mv"
 echo "thr_spacing_mv = $&thr_spacing_mv"
+set spacing = "$&thr_spacing_mv"
 
 * alternate 1 mV of overdrive around each threshold
 echo "quantizer: decisions at 1 mV overdrive"
@@ -238,7 +239,7 @@ meas tran va find vd at=820.5n
 meas tran vb find vd at=860.5n
 meas tran vc find vd at=900.5n
 let code_step_mv = 1e3 * ((vc - vb) - (vb - va))
-let k_ratio = code_step_mv/thr_spacing_mv
+let k_ratio = code_step_mv/$spacing
 echo "code_step_mv = $&code_step_mv"
 echo "k_ratio = $&k_ratio"
 shell sh $ROOT/benches/cpu_time.sh
