@@ -43,8 +43,8 @@ XMN1C pbias iref ncas vss sg13_lv_nmos w=16u l=0.5u ng=2 ; twice XMREFC
 XMPD pbias pbias vdd_b vdd_b sg13_lv_pmos w=20u l=2u ng=2 ; PMOS diode, two 10 uA units
 
 * iref copies for the OTA and the quantizer ladder
-XMOTA ib_ota pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u
-XMQNT ib_qnt pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u
+XMOTA ib_ota pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u  ; one 10 uA unit
+XMQNT ib_qnt pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u  ; one 10 uA unit, drain near vr's
 cw_ib_ota ib_ota vss 30f                                ; wire estimate
 cw_ib_qnt ib_qnt vss 30f                                ; wire estimate
 
@@ -54,7 +54,7 @@ cw_ib_qnt ib_qnt vss 30f                                ; wire estimate
 XMVR vr pbias vdd_b vdd_b sg13_lv_pmos w=10u l=2u       ; 10 uA, drain near the ladder's
 XRR1 vr vr1 vss rsil w=0.5u l=50.6u b=9                 ; ladder unit
 XRR2 vr1 vss vss rsil w=0.5u l=50.6u b=9                ; ladder unit
-XCVR vr vss cap_cmim w=10u l=10u
+XCVR vr vss cap_cmim w=10u l=10u                        ; 3 ns with the string
 
 * reference amplifier
 * Holds the mean of refs, the charging capacitor's own voltage, at vr. Degeneration throughout sets
@@ -64,14 +64,14 @@ XRAS1 atail as1 vss rsil w=0.5u l=50.6u b=19            ; degeneration, two ladd
 XRAS2 atail as2 vss rsil w=0.5u l=50.6u b=19            ; degeneration, two ladder units
 XMA1 adio vr as1 vdd_b sg13_lv_pmos w=8u l=1u           ; senses vr
 XMA2 vctl refs as2 vdd_b sg13_lv_pmos w=8u l=1u         ; senses refs
-XMAL1 adio adio vss vss sg13_lv_nmos w=8u l=1u
-XMAL2 vctl adio vss vss sg13_lv_nmos w=8u l=1u
+XMAL1 adio adio vss vss sg13_lv_nmos w=8u l=1u          ; low Vgs keeps XMA2 saturated
+XMAL2 vctl adio vss vss sg13_lv_nmos w=8u l=1u          ; matches XMAL1
 XCC vctl vss cap_cmim w=24u l=24u                       ; 0.87 pF, sets the loop gain
 XMOFFC vctl pd vss vss sg13_lv_nmos w=0.3u l=0.5u       ; gate to its off rail in power-down
 
 * turn to the PMOS reference
 * XMT runs at the load's density, so vctl balances at the load's gate voltage with no systematic offset.
-XMT vgsc vctl vss vss sg13_lv_nmos w=8u l=1u
+XMT vgsc vctl vss vss sg13_lv_nmos w=8u l=1u            ; as XMAL1, at the reference current
 XRDP vdd_b sp vss rsil w=0.5u l=50.6u b=9               ; degeneration
 XMP vgsc vgsc sp vdd_b sg13_lv_pmos w=10u l=2u          ; PMOS diode of the reference
 XMOFF vgsc pdb vdd_b vdd_b sg13_lv_pmos w=0.3u l=0.5u   ; gate to its off rail in power-down
@@ -84,12 +84,12 @@ XCH refx vss cap_cmim w=8u l=8u                         ; holds refx through the
 
 * filtered copies for the DAC and the mixer
 XRF vgsc vgsf vss rsil w=0.5u l=101.2u b=19             ; 28 kohm, 17 ns with XCF
-XCF vgsf vdd_b cap_cmim w=20u l=20u
+XCF vgsf vdd_b cap_cmim w=20u l=20u                     ; 0.6 pF to vdd_b, so the gates follow the rail
 XMOFFF vgsf pdb vdd_b vdd_b sg13_lv_pmos w=0.3u l=0.5u  ; gate to its off rail in power-down
-XRDDAC vdd_b sdac vss rsil w=0.5u l=50.6u b=9
-XMDAC ib_dac vgsf sdac vdd_b sg13_lv_pmos w=10u l=2u
-XRDMIX vdd_b smix vss rsil w=0.5u l=50.6u b=9
-XMMIX ib_mix vgsf smix vdd_b sg13_lv_pmos w=10u l=2u
+XRDDAC vdd_b sdac vss rsil w=0.5u l=50.6u b=9           ; degeneration
+XMDAC ib_dac vgsf sdac vdd_b sg13_lv_pmos w=10u l=2u    ; matches XMSC
+XRDMIX vdd_b smix vss rsil w=0.5u l=50.6u b=9           ; degeneration
+XMMIX ib_mix vgsf smix vdd_b sg13_lv_pmos w=10u l=2u    ; matches XMSC
 cw_ib_mix ib_mix vss 30f                                ; wire estimate
 cw_ib_dac ib_dac vss 30f                                ; wire estimate
 
@@ -110,13 +110,13 @@ cw_vicm vicm vss 40f                                    ; wire estimate
 .subckt switched_load refx refs clk pd vdd vss
 
 * clk buffer
-XMB1P clkn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMB1P clkn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; minimum, light load on clk
 XMB1N clkn clk vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMB2P clkp clkn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMB2N clkp clkn vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * non-overlapping phases, pha while clk is low
-XMNA1 pham clkp vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNA1 pham clkp vdd vdd sg13_lv_pmos w=1.2u l=0.13u     ; series pair twice the inverter's
 XMNA2 pha phbd pham vdd sg13_lv_pmos w=1.2u l=0.13u
 XMNA3 pha clkp vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNA4 pha phbd vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -124,7 +124,7 @@ XMNB1 phbm clkn vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XMNB2 phb phad phbm vdd sg13_lv_pmos w=1.2u l=0.13u
 XMNB3 phb clkn vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMNB4 phb phad vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMDA1P phai pha vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMDA1P phai pha vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; two inverters set the non-overlap gap
 XMDA1N phai pha vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMDA2P phad phai vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMDA2N phad phai vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -144,7 +144,7 @@ XDB capb pha vss vss sg13_lv_nmos w=4u l=0.13u          ; empties C_b while clk 
 XCB capb vss cap_cmim w=24.5u l=24.5u                   ; matches XCA
 
 * power-down clamps
-XMPA pha pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPA pha pd vss vss sg13_lv_nmos w=0.3u l=0.13u         ; small, the header has already cut vdd
 XMPB phb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 cw_clk clk vss 10f                                      ; wire estimate
