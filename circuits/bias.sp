@@ -1,11 +1,11 @@
 * Bias, references and supply headers
 
 .subckt bias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm
-Xcore iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm refx refs vdd_b bias_core
-Xload refx refs clk pd vdd_b vss switched_load
+Xcore iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm refx refs vdd_b count bias_core
+Xload refx refs count clk pd vdd_b vss switched_load
 .ends bias
 
-.subckt bias_core iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm refx refs vdd_b
+.subckt bias_core iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm refx refs vdd_b count
 
 * always-on inverter for pdb
 XMIP pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u          ; static, long L for low leakage
@@ -63,15 +63,38 @@ XMAT atail pbias vdd_b vdd_b sg13_lv_pmos w=20u l=2u    ; 20 uA tail, two iref u
 XRAS1 atail as1 vss rsil w=0.5u l=50.6u b=19            ; degeneration, two ladder units
 XRAS2 atail as2 vss rsil w=0.5u l=50.6u b=19            ; degeneration, two ladder units
 XMA1 adio vr as1 vdd_b sg13_lv_pmos w=8u l=1u           ; senses vr
-XMA2 vctl refs as2 vdd_b sg13_lv_pmos w=8u l=1u         ; senses refs
+XMA2 vctl sense as2 vdd_b sg13_lv_pmos w=8u l=1u        ; senses refs
 XMAL1 adio adio vss vss sg13_lv_nmos w=8u l=1u          ; low Vgs keeps XMA2 saturated
 XMAL2 vctl adio vss vss sg13_lv_nmos w=8u l=1u          ; matches XMAL1
 XCC vctl vss cap_cmim w=24u l=24u                       ; 0.87 pF, sets the loop gain
 XMOFFC vctl pd vss vss sg13_lv_nmos w=0.3u l=0.5u       ; gate to its off rail in power-down
 
+* wake-up estimate
+* The switched load draws nothing until clk runs, so the loop alone would start from zero current and
+* every block biased from ib_mix would wait for it. Until clk has run about two periods (count below
+* the inverter's threshold), the amplifier senses vr on both sides and vctl sits on a replica of XMT
+* carrying 11 uA from pbias, the reference current at tt. The loop then trims only the rsil and cap_cmim
+* spread, from an amplifier that is already balanced.
+XMSI1P start count vdd_b vdd_b sg13_lv_pmos w=0.6u l=0.13u
+XMSI1N start count vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMSI2P startb start vdd_b vdd_b sg13_lv_pmos w=0.6u l=0.13u
+XMSI2N startb start vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMRE rsrc pbias vdd_b vdd_b sg13_lv_pmos w=44u l=2u ng=4 ; 44 uA, four times the reference current at tt
+XMRS vrep startb rsrc vdd_b sg13_lv_pmos w=4u l=0.13u    ; replica fed only while start is high
+XMTR vrep vrep vss vss sg13_lv_nmos w=32u l=1u ng=4      ; four XMT, so vctl is charged within 10 ns
+XMST vctl start vrep vss sg13_lv_nmos w=2u l=0.5u        ; long, little leakage onto vctl afterwards
+XMSR sense startb refs vss sg13_lv_nmos w=1u l=0.13u     ; amplifier on refs after start
+XMSV sense start vr vss sg13_lv_nmos w=1u l=0.13u        ; and balanced on vr while start is high
+XMPR vprep vprep sprep vdd_b sg13_lv_pmos w=40u l=2u ng=4 ; four XMP at four times its current, so the gates settle fast
+XRPR vdd_b sprep vss rsil w=2u l=50.6u b=9              ; a quarter of XRDP
+XMNR vprep nref nsink vss sg13_lv_nmos w=44u l=2u ng=5  ; 55 uA from the iref diode, 11 uA for each of five PMOS units
+XMNRS nsink start vss vss sg13_lv_nmos w=16u l=0.13u     ; replica sink on only while start is high, a few mV
+XMPRS vgsc start vprep vss sg13_lv_nmos w=8u l=0.13u     ; ties vgsc to the replica, a few mV
+
 * turn to the PMOS reference
 * XMT runs at the load's density, so vctl balances at the load's gate voltage with no systematic offset.
-XMT vgsc vctl vss vss sg13_lv_nmos w=8u l=1u            ; as XMAL1, at the reference current
+XMT tdrain vctl vss vss sg13_lv_nmos w=8u l=1u          ; as XMAL1, at the reference current
+XMTS vgsc startb tdrain vss sg13_lv_nmos w=4u l=0.13u   ; open while start is high, when the replica holds vgsc
 XRDP vdd_b sp vss rsil w=0.5u l=50.6u b=9               ; degeneration
 XMP vgsc vgsc sp vdd_b sg13_lv_pmos w=10u l=2u          ; PMOS diode of the reference
 XMOFF vgsc pdb vdd_b vdd_b sg13_lv_pmos w=0.3u l=0.5u   ; gate to its off rail in power-down
@@ -85,6 +108,8 @@ XCH refx vss cap_cmim w=8u l=8u                         ; holds refx through the
 * filtered copies for the DAC and the mixer
 XRF vgsc vgsf vss rsil w=0.5u l=101.2u b=19             ; 28 kohm, 17 ns with XCF
 XCF vgsf vdd_b cap_cmim w=20u l=20u                     ; 0.6 pF to vdd_b, so the gates follow the rail
+XMFB vgsf start vgsc vss sg13_lv_nmos w=2u l=0.13u      ; shorts the filter while start is high
+XMFBP vgsf startb vgsc vdd_b sg13_lv_pmos w=4u l=0.13u  ; with XMFB, a gate that passes at any corner
 XMOFFF vgsf pdb vdd_b vdd_b sg13_lv_pmos w=0.3u l=0.5u  ; gate to its off rail in power-down
 XRDDAC vdd_b sdac vss rsil w=0.5u l=50.6u b=9           ; degeneration
 XMDAC ib_dac vgsf sdac vdd_b sg13_lv_pmos w=10u l=2u    ; matches XMSC
@@ -107,7 +132,7 @@ cw_vicm vicm vss 40f                                    ; wire estimate
 * Switched-capacitor load of the reference
 * Two capacitors take turns on refx, one each clk phase, and each is emptied while the other charges, so
 * refx draws 2 f_LO C_s times its end voltage with the ripple at twice the LO.
-.subckt switched_load refx refs clk pd vdd vss
+.subckt switched_load refx refs count clk pd vdd vss
 
 * clk buffer
 XMB1P clkn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; minimum, light load on clk
@@ -142,6 +167,15 @@ XSB refx phb capb vss sg13_lv_nmos w=4u l=0.13u         ; connects C_b while clk
 XKB refs phb capb vss sg13_lv_nmos w=0.5u l=0.13u       ; senses C_b
 XDB capb pha vss vss sg13_lv_nmos w=4u l=0.13u          ; empties C_b while clk is low
 XCB capb vss cap_cmim w=24.5u l=24.5u                   ; matches XCA
+
+* clk periods since wake-up
+* C_1 charges while pha is high and shares into C_2 while phb is high, so count climbs about a quarter
+* of the way to vdd each clk period and passes the threshold of its inverter after about two.
+XMPC pump phai vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMPS count phbi pump vdd sg13_lv_pmos w=0.5u l=0.13u
+XCP pump vss cap_cmim w=6u l=6u                         ; C_1, 55 fF
+XCN count vss cap_cmim w=9u l=9u                        ; C_2, 123 fF
+XMPR count pd vss vss sg13_lv_nmos w=0.3u l=0.5u        ; empties the count in power-down
 
 * power-down clamps
 XMPA pha pd vss vss sg13_lv_nmos w=0.3u l=0.13u         ; small, the header has already cut vdd

@@ -3,7 +3,7 @@
 
 * bias input and mirrors
 XMbias ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; terminates the 10 uA bias, long for an accurate ladder current
-XCbias ibias vss cap_cmim w=18u l=18u ; holds the mirror gates against the squarer tail swing
+XCbias ibias vss cap_cmim w=6u l=6u ; holds the mirror gates against the squarer tail swing
 XMpref prefx ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 10 uA into the ladder's PMOS diode, matches XMbias
 XMprc pbias vcasc prefx vss sg13_lv_nmos w=8u l=0.5u ng=1 ; cascode, holds XMpref at the drain voltage of XMbias
 XMpdio pbias pbias vdd vdd sg13_lv_pmos w=12u l=2u ng=1 ; PMOS reference of the ladder source, wide to bring its drain voltage near that of XMladp
@@ -14,10 +14,10 @@ XCpbias pbias vdd cap_cmim w=10u l=10u ; holds the ladder source gate, small aga
 * which set the ladder current and so the thresholds.
 XMcref1 pstarve ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 10 uA into the stage PMOS diode
 XMcdiop pstarve pstarve vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ; stage PMOS reference
-XCpstarve pstarve vdd cap_cmim w=18u l=18u ; absorbs the stage kicks
+XCpstarve pstarve vdd cap_cmim w=6u l=6u ; absorbs the stage kicks
 XMcref2 nstarve pstarve vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ; 10 uA into the stage NMOS diode
 XMcdion nstarve nstarve vss vss sg13_lv_nmos w=2u l=2u ng=1 ; stage NMOS reference
-XCnstarve nstarve vss cap_cmim w=18u l=18u ; absorbs the stage kicks
+XCnstarve nstarve vss cap_cmim w=6u l=6u ; absorbs the stage kicks
 
 * cascode bias
 * vcasc is one gate-source voltage of the cascodes above that of XMbias, so XMpref and XMladn see the
