@@ -1,7 +1,7 @@
 Quantizer gain: thresholds and code step at one corner
 
 .param tper=40n
-.param fine=0 toggle=0 dac=1
+.param fine=0 toggle=0 stepping=1
 .param ladder0=-0.139 ladder1=0 ladder2=0.139
 .param found0=-0.139 found1=0 found2=0.139
 .param window=5m rampstep=1m overdrive=1m
@@ -56,13 +56,14 @@ vfinen finen intcm pwl(
 + {(8+4*window/rampstep)*tper+21n} {-fine*(ladder2-window)/2}
 + {(10+4*window/rampstep)*tper+20n} {-fine*(ladder2-window)/2}
 + {(10+6*window/rampstep)*tper+20n} {-fine*(ladder2+window)/2})
-* 1 mV overdrive alternating each cycle around each found threshold, five cycles a latch
+* 1 mV overdrive alternating each cycle around each found threshold, five cycles a latch after the
+* first latch's ten
 vtogglep togglep finep pwl(
-+ 0 {toggle*found0/2} {7*tper+20n} {toggle*found0/2} {7*tper+21n} {toggle*found1/2}
-+ {12*tper+20n} {toggle*found1/2} {12*tper+21n} {toggle*found2/2})
++ 0 {toggle*found0/2} {9*tper+20n} {toggle*found0/2} {9*tper+21n} {toggle*found1/2}
++ {14*tper+20n} {toggle*found1/2} {14*tper+21n} {toggle*found2/2})
 vtogglen togglen finen pwl(
-+ 0 {-toggle*found0/2} {7*tper+20n} {-toggle*found0/2} {7*tper+21n} {-toggle*found1/2}
-+ {12*tper+20n} {-toggle*found1/2} {12*tper+21n} {-toggle*found2/2})
++ 0 {-toggle*found0/2} {9*tper+20n} {-toggle*found0/2} {9*tper+21n} {-toggle*found1/2}
++ {14*tper+20n} {-toggle*found1/2} {14*tper+21n} {-toggle*found2/2})
 valternatep sourcep togglep pulse({-toggle*overdrive/2} {toggle*overdrive/2} 20n 1n 1n 39n 80n)
 valternaten sourcen togglen pulse({toggle*overdrive/2} {-toggle*overdrive/2} 20n 1n 1n 39n 80n)
 rintp sourcep intp 300
@@ -78,7 +79,7 @@ Xint vgp vgn outp outn vcmbias vicm vsink ib_ota pd vdd_ota 0 integrator
 Xdac sel0 sel1 sel2 vgp vgn vsink ib_dac pd vdd_dac 0 dac
 cqp outp 0 40f
 cqn outn 0 40f
-vsel0 sel0 0 pulse(0 {dac*vdd} 20n 0.2n 0.2n 39.8n 80n)
+vsel0 sel0 0 pulse(0 {stepping*vdd} 20n 0.2n 0.2n 39.8n 80n)
 vsel1 sel1 0 {vdd}
 vsel2 sel2 0 0
 
@@ -202,13 +203,13 @@ set f0 = "$&found_q0"
 set f1 = "$&found_q1"
 set f2 = "$&found_q2"
 alterparam fine = 0
-alterparam dac = 0
+alterparam stepping = 0
 alterparam toggle = 1
 alterparam found0 = $f0
 alterparam found1 = $f1
 alterparam found2 = $f2
 reset
-tran 0.5n 720n
+tran 0.5n 800n
 rusage trantime
 meas tran vh find v(half) at=1n
 
@@ -219,7 +220,7 @@ let index = 0
 foreach output q0 q1 q2
   foreach offset 4 5 6 7
     unlet tedge tdecide
-    let tfrom = (5*index + $offset)*period
+    let tfrom = (5*index + $offset + 2)*period
     meas tran tedge when v(clk)=$&vh rise=1 from=$&tfrom
     let tlimit = tedge + period
     let parity = (5*index + $offset) - 2*floor((5*index + $offset)/2)
