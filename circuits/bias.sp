@@ -75,26 +75,33 @@ XMOFFC vctl pd vss vss sg13_lv_nmos w=0.3u l=0.5u       ; gate to its off rail i
 * the inverter's threshold), the amplifier senses vr on both sides and vctl sits on a replica of XMT
 * carrying 11 uA from pbias, the reference current at tt. The loop then trims only the rsil and cap_cmim
 * spread, from an amplifier that is already balanced.
-XMSI1P start count vdd_b vdd_b sg13_lv_pmos w=0.6u l=0.13u
-XMSI1N start count vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Schmitt trigger, so start falls in one step and the replicas never half-connect
+XMSP1 schp count vdd_b vdd_b sg13_lv_pmos w=0.6u l=0.13u
+XMSP2 start count schp vdd_b sg13_lv_pmos w=0.6u l=0.13u
+XMSN2 start count schn vss sg13_lv_nmos w=0.6u l=0.13u
+XMSN1 schn count vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMSPF schp start vss vdd_b sg13_lv_pmos w=0.3u l=0.13u
+XMSNF schn start vdd_b vss sg13_lv_nmos w=0.3u l=0.13u
 XMSI2P startb start vdd_b vdd_b sg13_lv_pmos w=0.6u l=0.13u
 XMSI2N startb start vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMRE rsrc pbias vdd_b vdd_b sg13_lv_pmos w=44u l=2u ng=4 ; 44 uA, four times the reference current at tt
-XMRS vrep startb rsrc vdd_b sg13_lv_pmos w=4u l=0.13u    ; replica fed only while start is high
-XMTR vrep vrep vss vss sg13_lv_nmos w=32u l=1u ng=4      ; four XMT, so vctl is charged within 10 ns
+XMRG rgate startb pbias vdd_b sg13_lv_pmos w=1u l=0.13u ; replica gate on pbias while start is high
+XMRGN rgate start pbias vss sg13_lv_nmos w=1u l=0.13u   ; with XMRG, a gate that passes at any corner
+XMRGO rgate start vdd_b vdd_b sg13_lv_pmos w=1u l=0.13u ; and at vdd_b after, so pbias sees no step
+XMRE vrep rgate vdd_b vdd_b sg13_lv_pmos w=22u l=2u ng=2 ; 22 uA, twice the reference current at tt
+XMTR vrep vrep vss vss sg13_lv_nmos w=16u l=1u ng=2      ; twice XMT, so vctl settles within 40 ns
 XMST vctl start vrep vss sg13_lv_nmos w=2u l=0.5u        ; long, little leakage onto vctl afterwards
 XMSR sense startb refs vss sg13_lv_nmos w=1u l=0.13u     ; amplifier on refs after start
 XMSV sense start vr vss sg13_lv_nmos w=1u l=0.13u        ; and balanced on vr while start is high
 XMPR vprep vprep sprep vdd_b sg13_lv_pmos w=40u l=2u ng=4 ; four XMP at four times its current, so the gates settle fast
 XRPR vdd_b sprep vss rsil w=2u l=50.6u b=9              ; a quarter of XRDP
-XMNR vprep nref nsink vss sg13_lv_nmos w=44u l=2u ng=5  ; 55 uA from the iref diode, 11 uA for each of five PMOS units
-XMNRS nsink start vss vss sg13_lv_nmos w=16u l=0.13u     ; replica sink on only while start is high, a few mV
+XMNG ngate start nref vss sg13_lv_nmos w=1u l=0.13u      ; replica sink gate on nref while start is high
+XMNGO ngate startb vss vss sg13_lv_nmos w=1u l=0.13u     ; and at vss after, so nref sees no step
+XMNR vprep ngate vss vss sg13_lv_nmos w=35.2u l=2u ng=4  ; 44 uA from the iref diode, as XMT's 11 uA for XMP
 XMPRS vgsc start vprep vss sg13_lv_nmos w=8u l=0.13u     ; ties vgsc to the replica, a few mV
 
 * turn to the PMOS reference
 * XMT runs at the load's density, so vctl balances at the load's gate voltage with no systematic offset.
-XMT tdrain vctl vss vss sg13_lv_nmos w=8u l=1u          ; as XMAL1, at the reference current
-XMTS vgsc startb tdrain vss sg13_lv_nmos w=4u l=0.13u   ; open while start is high, when the replica holds vgsc
+XMT vgsc vctl vss vss sg13_lv_nmos w=8u l=1u            ; as XMAL1, at the reference current
 XRDP vdd_b sp vss rsil w=0.5u l=50.6u b=9               ; degeneration
 XMP vgsc vgsc sp vdd_b sg13_lv_pmos w=10u l=2u          ; PMOS diode of the reference
 XMOFF vgsc pdb vdd_b vdd_b sg13_lv_pmos w=0.3u l=0.5u   ; gate to its off rail in power-down
@@ -175,7 +182,7 @@ XMPC pump phai vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMPS count phbi pump vdd sg13_lv_pmos w=0.5u l=0.13u
 XCP pump vss cap_cmim w=6u l=6u                         ; C_1, 55 fF
 XCN count vss cap_cmim w=9u l=9u                        ; C_2, 123 fF
-XMPR count pd vss vss sg13_lv_nmos w=0.3u l=0.5u        ; empties the count in power-down
+XMCR count pd vss vss sg13_lv_nmos w=0.3u l=0.5u        ; empties the count in power-down
 
 * power-down clamps
 XMPA pha pd vss vss sg13_lv_nmos w=0.3u l=0.13u         ; small, the header has already cut vdd
