@@ -96,12 +96,13 @@ XMPR vprep vprep sprep vdd_b sg13_lv_pmos w=40u l=2u ng=4 ; four XMP at four tim
 XRPR vdd_b sprep vss rsil w=2u l=50.6u b=9              ; a quarter of XRDP
 XMNG ngate start nref vss sg13_lv_nmos w=1u l=0.13u      ; replica sink gate on nref while start is high
 XMNGO ngate startb vss vss sg13_lv_nmos w=1u l=0.13u     ; and at vss after, so nref sees no step
-XMNR vprep ngate vss vss sg13_lv_nmos w=35.2u l=2u ng=4  ; 44 uA from the iref diode, as XMT's 11 uA for XMP
+XMNR vprep ngate vss vss sg13_lv_nmos w=44u l=2u ng=5    ; 55 uA from the iref diode, 11 uA for each of five PMOS units
 XMPRS vgsc start vprep vss sg13_lv_nmos w=8u l=0.13u     ; ties vgsc to the replica, a few mV
 
 * turn to the PMOS reference
 * XMT runs at the load's density, so vctl balances at the load's gate voltage with no systematic offset.
-XMT vgsc vctl vss vss sg13_lv_nmos w=8u l=1u            ; as XMAL1, at the reference current
+XMT tdrain vctl vss vss sg13_lv_nmos w=8u l=1u          ; as XMAL1, at the reference current
+XMTS vgsc startb tdrain vss sg13_lv_nmos w=4u l=0.13u   ; open while start is high, when the replica holds vgsc
 XRDP vdd_b sp vss rsil w=0.5u l=50.6u b=9               ; degeneration
 XMP vgsc vgsc sp vdd_b sg13_lv_pmos w=10u l=2u          ; PMOS diode of the reference
 XMOFF vgsc pdb vdd_b vdd_b sg13_lv_pmos w=0.3u l=0.5u   ; gate to its off rail in power-down
