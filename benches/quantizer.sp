@@ -4,7 +4,7 @@ Quantizer gain: thresholds and code step at one corner
 .param fine=0 toggle=0 stepping=1
 .param ladder0=-0.139 ladder1=0 ladder2=0.139
 .param found0=-0.139 found1=0 found2=0.139
-.param window=5m rampstep=1m overdrive=1m
+.param window=4m rampstep=1m overdrive=1m
 
 * supply, iref from a PMOS mirror on the bench supply
 vsupply supply 0 {vdd}
@@ -37,33 +37,33 @@ rlon losourcen lo_n 50
 * integrator outputs as a source through 300 ohm with 100 fF a side
 * The differential input is the sum of two stimuli, one for each run, switched by fine and toggle.
 vcmint intcm 0 {vdd/2}
-* ramps of 1 mV a cycle across the window around each ladder voltage, two cycles of hold before each
+* ramps of 1 mV a cycle across the window around each ladder voltage, one cycle of hold before each
 vfinep finep intcm pwl(
-+ 0 {fine*(ladder0-window)/2} {6*tper+20n} {fine*(ladder0-window)/2}
-+ {(6+2*window/rampstep)*tper+20n} {fine*(ladder0+window)/2}
-+ {(6+2*window/rampstep)*tper+21n} {fine*(ladder1-window)/2}
-+ {(8+2*window/rampstep)*tper+20n} {fine*(ladder1-window)/2}
-+ {(8+4*window/rampstep)*tper+20n} {fine*(ladder1+window)/2}
-+ {(8+4*window/rampstep)*tper+21n} {fine*(ladder2-window)/2}
-+ {(10+4*window/rampstep)*tper+20n} {fine*(ladder2-window)/2}
-+ {(10+6*window/rampstep)*tper+20n} {fine*(ladder2+window)/2})
++ 0 {fine*(ladder0-window)/2} {4*tper+20n} {fine*(ladder0-window)/2}
++ {(4+2*window/rampstep)*tper+20n} {fine*(ladder0+window)/2}
++ {(4+2*window/rampstep)*tper+21n} {fine*(ladder1-window)/2}
++ {(5+2*window/rampstep)*tper+20n} {fine*(ladder1-window)/2}
++ {(5+4*window/rampstep)*tper+20n} {fine*(ladder1+window)/2}
++ {(5+4*window/rampstep)*tper+21n} {fine*(ladder2-window)/2}
++ {(6+4*window/rampstep)*tper+20n} {fine*(ladder2-window)/2}
++ {(6+6*window/rampstep)*tper+20n} {fine*(ladder2+window)/2})
 vfinen finen intcm pwl(
-+ 0 {-fine*(ladder0-window)/2} {6*tper+20n} {-fine*(ladder0-window)/2}
-+ {(6+2*window/rampstep)*tper+20n} {-fine*(ladder0+window)/2}
-+ {(6+2*window/rampstep)*tper+21n} {-fine*(ladder1-window)/2}
-+ {(8+2*window/rampstep)*tper+20n} {-fine*(ladder1-window)/2}
-+ {(8+4*window/rampstep)*tper+20n} {-fine*(ladder1+window)/2}
-+ {(8+4*window/rampstep)*tper+21n} {-fine*(ladder2-window)/2}
-+ {(10+4*window/rampstep)*tper+20n} {-fine*(ladder2-window)/2}
-+ {(10+6*window/rampstep)*tper+20n} {-fine*(ladder2+window)/2})
++ 0 {-fine*(ladder0-window)/2} {4*tper+20n} {-fine*(ladder0-window)/2}
++ {(4+2*window/rampstep)*tper+20n} {-fine*(ladder0+window)/2}
++ {(4+2*window/rampstep)*tper+21n} {-fine*(ladder1-window)/2}
++ {(5+2*window/rampstep)*tper+20n} {-fine*(ladder1-window)/2}
++ {(5+4*window/rampstep)*tper+20n} {-fine*(ladder1+window)/2}
++ {(5+4*window/rampstep)*tper+21n} {-fine*(ladder2-window)/2}
++ {(6+4*window/rampstep)*tper+20n} {-fine*(ladder2-window)/2}
++ {(6+6*window/rampstep)*tper+20n} {-fine*(ladder2+window)/2})
 * 1 mV overdrive alternating each cycle around each found threshold, five cycles a latch after the
-* first latch's ten
+* first latch's eight
 vtogglep togglep finep pwl(
-+ 0 {toggle*found0/2} {9*tper+20n} {toggle*found0/2} {9*tper+21n} {toggle*found1/2}
-+ {14*tper+20n} {toggle*found1/2} {14*tper+21n} {toggle*found2/2})
++ 0 {toggle*found0/2} {7*tper+20n} {toggle*found0/2} {7*tper+21n} {toggle*found1/2}
++ {12*tper+20n} {toggle*found1/2} {12*tper+21n} {toggle*found2/2})
 vtogglen togglen finen pwl(
-+ 0 {-toggle*found0/2} {9*tper+20n} {-toggle*found0/2} {9*tper+21n} {-toggle*found1/2}
-+ {14*tper+20n} {-toggle*found1/2} {14*tper+21n} {-toggle*found2/2})
++ 0 {-toggle*found0/2} {7*tper+20n} {-toggle*found0/2} {7*tper+21n} {-toggle*found1/2}
++ {12*tper+20n} {-toggle*found1/2} {12*tper+21n} {-toggle*found2/2})
 valternatep sourcep togglep pulse({-toggle*overdrive/2} {toggle*overdrive/2} 20n 1n 1n 39n 80n)
 valternaten sourcen togglen pulse({toggle*overdrive/2} {-toggle*overdrive/2} 20n 1n 1n 39n 80n)
 rintp sourcep intp 300
@@ -114,7 +114,7 @@ let period = 40e-9
 
 * read the ladder at the operating point, which sets where each fine ramp goes
 echo "quantizer: ladder at the operating point"
-tran 0.5n 1n
+tran 1n 1n
 let ladder_mv = (v(xquantizer.top)[0] - v(xquantizer.bottom)[0]) * 1e3
 echo "ladder_mv = $&ladder_mv"
 let ladder = ladder_mv / 1e3
@@ -128,7 +128,7 @@ alterparam fine = 1
 alterparam ladder0 = $minus
 alterparam ladder2 = $plus
 reset
-tran 0.5n 1.62u
+tran 1n 1.26u
 rusage trantime
 meas tran vh find v(half) at=1n
 let inputdiff = v(sourcep) - v(sourcen)
@@ -141,10 +141,10 @@ meas tran tclkfall when v(clk)=$&vh fall=1 from=$&tclk
 let clk_delay_ns = (tclk - tlo)*1e9
 let clk_high_ns = (tclkfall - tclk)*1e9
 
-* average vcm over 30 cycles
-meas tran ivcm avg i(vsensevcm) from=400n to=1.6u
-meas tran vcmmax max v(vcm) from=400n to=1.6u
-meas tran vcmmin min v(vcm) from=400n to=1.6u
+* average vcm over 20 cycles
+meas tran ivcm avg i(vsensevcm) from=400n to=1.2u
+meas tran vcmmax max v(vcm) from=400n to=1.2u
+meas tran vcmmin min v(vcm) from=400n to=1.2u
 let vcm_ripple_mv = (vcmmax - vcmmin)*1e3
 let vcm_na = ivcm*1e9
 
@@ -153,8 +153,8 @@ let vcm_na = ivcm*1e9
 * outside the window leaves its measure undefined, which stops the run.
 let index = 0
 foreach output q0 q1 q2
-  let ramp_start = (6 + 12*index)*period + 20e-9
-  let ramp_end = ramp_start + 10*period
+  let ramp_start = (4 + 9*index)*period + 20e-9
+  let ramp_end = ramp_start + 8*period
   unlet qfirst tflip tedge vat vbefore
   let tcheck = ramp_start + period
   meas tran qfirst find v($output) at=$&tcheck
@@ -185,13 +185,13 @@ echo "thr2_mv = $&thr2_mv"
 echo "thr_spacing_mv = $&thr_spacing_mv"
 set spacing = "$&thr_spacing_mv"
 
-* code step, count 2 from 1460 to 1500 ns and count 1 from 1500 to 1540 ns
+* code step, count 2 from 1140 to 1180 ns and count 1 from 1180 to 1220 ns
 * Each interval spans one LO period, so the reference's ripple at twice the LO drops out.
 let vd = v(outp) - v(outn)
 unlet va vb vc
-meas tran va find vd at=1460.5n
-meas tran vb find vd at=1500.5n
-meas tran vc find vd at=1540.5n
+meas tran va find vd at=1140.5n
+meas tran vb find vd at=1180.5n
+meas tran vc find vd at=1220.5n
 let code_step_mv = 1e3 * ((vc - vb) - (vb - va))
 let k_ratio = code_step_mv/$spacing
 echo "code_step_mv = $&code_step_mv"
@@ -209,7 +209,7 @@ alterparam found0 = $f0
 alterparam found1 = $f1
 alterparam found2 = $f2
 reset
-tran 0.5n 800n
+tran 1n 720n
 rusage trantime
 meas tran vh find v(half) at=1n
 
@@ -220,7 +220,7 @@ let index = 0
 foreach output q0 q1 q2
   foreach offset 4 5 6 7
     unlet tedge tdecide
-    let tfrom = (5*index + $offset + 2)*period
+    let tfrom = (5*index + $offset)*period
     meas tran tedge when v(clk)=$&vh rise=1 from=$&tfrom
     let tlimit = tedge + period
     let parity = (5*index + $offset) - 2*floor((5*index + $offset)/2)
