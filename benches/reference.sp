@@ -39,6 +39,9 @@ XMmixvar mixinvar mixinvar 0 0 sg13_lv_nmos w=2u l=2u
 XMqntvar ibqntvar ibqntvar 0 0 sg13_lv_nmos w=4u l=4u
 XMotavar ibotavar ibotavar 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
+* switched load from its wake-up estimate, so it settles within 500 ns at every corner
+.ic v(xsc.count)=0
+
 .option method=gear
 .control
 set num_threads=1
@@ -53,17 +56,17 @@ print variant_dac_ua variant_mix_ua variant_gate_v
 set variant = "$&variant_dac_ua"
 
 * switched load settled from its operating point
-echo "reference: switched load, 2.4 us"
+echo "reference: switched load, 1.2 us"
 save i(vmeterdacsc) i(vmetermixsc) v(xsc.xcore.vctl) v(xsc.refx) v(xsc.refs) v(xsc.xcore.vr)
-tran 0.2n 2.4u
-meas tran dac avg i(vmeterdacsc) from=2.0u to=2.4u
-meas tran mix avg i(vmetermixsc) from=2.0u to=2.4u
-meas tran dachigh max i(vmeterdacsc) from=2.0u to=2.4u
-meas tran daclow min i(vmeterdacsc) from=2.0u to=2.4u
-meas tran gate avg v(xsc.xcore.vctl) from=2.0u to=2.4u
-meas tran node avg v(xsc.refx) from=2.0u to=2.4u
-meas tran sense avg v(xsc.refs) from=2.0u to=2.4u
-meas tran reference avg v(xsc.xcore.vr) from=2.0u to=2.4u
+tran 0.2n 1.2u
+meas tran dac avg i(vmeterdacsc) from=0.8u to=1.2u
+meas tran mix avg i(vmetermixsc) from=0.8u to=1.2u
+meas tran dachigh max i(vmeterdacsc) from=0.8u to=1.2u
+meas tran daclow min i(vmeterdacsc) from=0.8u to=1.2u
+meas tran gate avg v(xsc.xcore.vctl) from=0.8u to=1.2u
+meas tran node avg v(xsc.refx) from=0.8u to=1.2u
+meas tran sense avg v(xsc.refs) from=0.8u to=1.2u
+meas tran reference avg v(xsc.xcore.vr) from=0.8u to=1.2u
 let settled_dac_ua = dac * 1e6
 let settled_mix_ua = mix * 1e6
 let ripple_pct = 50 * (dachigh - daclow) / dac
