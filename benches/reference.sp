@@ -57,7 +57,7 @@ set variant = "$&variant_dac_ua"
 
 * switched load settled from its operating point
 echo "reference: switched load, 1.2 us"
-save i(vmeterdacsc) i(vmetermixsc) v(xsc.xcore.vctl) v(xsc.refx) v(xsc.refs) v(xsc.xcore.vr)
+save i(vmeterdacsc) i(vmetermixsc) v(xsc.xcore.vctl) v(xsc.refx) v(xsc.refs) v(xsc.xcore.vr) @n.xsc.xcore.xhb.nsg13_lv_pmos[ids]
 tran 0.2n 1.2u
 meas tran dac avg i(vmeterdacsc) from=0.8u to=1.2u
 meas tran mix avg i(vmetermixsc) from=0.8u to=1.2u
@@ -67,6 +67,7 @@ meas tran gate avg v(xsc.xcore.vctl) from=0.8u to=1.2u
 meas tran node avg v(xsc.refx) from=0.8u to=1.2u
 meas tran sense avg v(xsc.refs) from=0.8u to=1.2u
 meas tran reference avg v(xsc.xcore.vr) from=0.8u to=1.2u
+meas tran header avg @n.xsc.xcore.xhb.nsg13_lv_pmos[ids] from=0.8u to=1.2u
 let settled_dac_ua = dac * 1e6
 let settled_mix_ua = mix * 1e6
 let ripple_pct = 50 * (dachigh - daclow) / dac
@@ -75,8 +76,9 @@ let settled_gate_v = gate
 let settled_refx_v = node
 let settled_refs_v = sense
 let sense_offset_pct = 100 * (sense / reference - 1)
+let bias_supply_ua = abs(header) * 1e6
 print settled_dac_ua settled_mix_ua ripple_pct variant_error_pct
-print settled_gate_v settled_refx_v settled_refs_v sense_offset_pct
+print settled_gate_v settled_refx_v settled_refs_v sense_offset_pct bias_supply_ua
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -24,7 +24,8 @@ set num_threads=1
 
 * Loosen the truncation tolerance that the co-simulation bridges cut to 1, as the loop decks do.
 set xtrtol=3
-save i(vsupply) i(viref) v(cm) v(xdut.intp) v(xdut.intn) @n.xdut.xdac.xunit0.xms.nsg13_lv_pmos[ids] @n.xdut.xbias.xcore.xmdac.nsg13_lv_pmos[ids]
+save i(vsupply) i(viref) v(cm) v(xdut.intp) v(xdut.intn) @n.xdut.xdac.xunit0.xms.nsg13_lv_pmos[ids] @n.xdut.xdac.xunit0.xmk.nsg13_lv_nmos[ids]
++ @n.xdut.xbias.xcore.xmdac.nsg13_lv_pmos[ids]
 tran 0.25n 2.4u
 
 * power-down current, vdd and iref together
@@ -70,11 +71,15 @@ meas tran unit_final avg unit from=2.0u to=2.4u
 meas tran unit_first avg unit from=1.0u to=1.04u
 meas tran reference_final avg reference from=2.0u to=2.4u
 meas tran reference_first avg reference from=1.0u to=1.04u
+let sink = abs(@n.xdut.xdac.xunit0.xmk.nsg13_lv_nmos[ids])
+let sink_final = -1
+meas tran sink_final avg sink from=2.0u to=2.4u
 let unit_final_ua = unit_final * 1e6
+let sink_final_ua = sink_final * 1e6
 let unit_first_ua = unit_first * 1e6
 let reference_final_ua = reference_final * 1e6
 let reference_first_ua = reference_first * 1e6
-print unit_first_ua unit_final_ua reference_first_ua reference_final_ua
+print unit_first_ua unit_final_ua sink_final_ua reference_first_ua reference_final_ua
 let start = 1.4e-6
 let worst = 1e9 * (unit_final le 0)
 while start < 2.35e-6

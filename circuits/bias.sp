@@ -71,32 +71,40 @@ XMOFFC vctl pd vss vss sg13_lv_nmos w=0.3u l=0.5u       ; gate to its off rail i
 
 * wake-up estimate
 * The switched load draws nothing until clk runs, so the loop alone would start from zero current and
-* every block biased from ib_mix would wait for it. Until clk has run about two periods (count below
-* the inverter's threshold), the amplifier senses vr on both sides and vctl sits on a replica of XMT
-* carrying 11 uA from pbias, the reference current at tt. The loop then trims only the rsil and cap_cmim
-* spread, from an amplifier that is already balanced.
-* Schmitt trigger, so start falls in one step and the replicas never half-connect
+* every block biased from ib_mix would wait for it. Until clk has run about three periods, replicas fed
+* from iref stand in: four PMOS units beside XMP take 55 uA from the iref diode and hold the gate line
+* at the reference current of tt, vctl sits on an NMOS replica of XMT, and the amplifier senses vr on
+* both sides. The loop then trims only the rsil and cap_cmim spread. The replicas' gates are switched,
+* not their channels, so pbias and nref see no step when start falls.
+
+* count the periods, through a Schmitt trigger so start falls in one step
 XMSP1 schp count vdd_b vdd_b sg13_lv_pmos w=0.6u l=0.13u
 XMSP2 start count schp vdd_b sg13_lv_pmos w=0.6u l=0.13u
 XMSN2 start count schn vss sg13_lv_nmos w=0.6u l=0.13u
 XMSN1 schn count vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMSPF schp start vss vdd_b sg13_lv_pmos w=0.3u l=0.13u
-XMSNF schn start vdd_b vss sg13_lv_nmos w=0.3u l=0.13u
+XMSPF schp start vss vdd_b sg13_lv_pmos w=0.3u l=0.13u   ; feedback, sets the hysteresis
+XMSNF schn start vdd_b vss sg13_lv_nmos w=0.3u l=0.13u   ; feedback, sets the hysteresis
 XMSI2P startb start vdd_b vdd_b sg13_lv_pmos w=0.6u l=0.13u
 XMSI2N startb start vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMRG rgate startb pbias vdd_b sg13_lv_pmos w=1u l=0.13u ; replica gate on pbias while start is high
-XMRGN rgate start pbias vss sg13_lv_nmos w=1u l=0.13u   ; with XMRG, a gate that passes at any corner
-XMRGO rgate start vdd_b vdd_b sg13_lv_pmos w=1u l=0.13u ; and at vdd_b after, so pbias sees no step
+
+* hold vctl on the NMOS replica
+XMRG rgate startb pbias vdd_b sg13_lv_pmos w=1u l=0.13u  ; replica gate on pbias while start is high
+XMRGN rgate start pbias vss sg13_lv_nmos w=1u l=0.13u    ; with XMRG, a gate that passes at any corner
+XMRGO rgate start vdd_b vdd_b sg13_lv_pmos w=1u l=0.13u  ; and at vdd_b after
 XMRE vrep rgate vdd_b vdd_b sg13_lv_pmos w=22u l=2u ng=2 ; 22 uA, twice the reference current at tt
 XMTR vrep vrep vss vss sg13_lv_nmos w=16u l=1u ng=2      ; twice XMT, so vctl settles within 40 ns
 XMST vctl start vrep vss sg13_lv_nmos w=2u l=0.5u        ; long, little leakage onto vctl afterwards
+
+* balance the amplifier on vr
 XMSR sense startb refs vss sg13_lv_nmos w=1u l=0.13u     ; amplifier on refs after start
-XMSV sense start vr vss sg13_lv_nmos w=1u l=0.13u        ; and balanced on vr while start is high
-XMPR vprep vprep sprep vdd_b sg13_lv_pmos w=40u l=2u ng=4 ; four XMP at four times its current, so the gates settle fast
-XRPR vdd_b sprep vss rsil w=2u l=50.6u b=9              ; a quarter of XRDP
+XMSV sense start vr vss sg13_lv_nmos w=1u l=0.13u        ; and on vr while start is high
+
+* hold the gate line on the PMOS replica
+XMPR vprep vprep sprep vdd_b sg13_lv_pmos w=40u l=2u ng=4 ; four XMP at four times its current, so the line settles fast
+XRPR vdd_b sprep vss rsil w=2u l=50.6u b=9               ; a quarter of XRDP
 XMNG ngate start nref vss sg13_lv_nmos w=1u l=0.13u      ; replica sink gate on nref while start is high
-XMNGO ngate startb vss vss sg13_lv_nmos w=1u l=0.13u     ; and at vss after, so nref sees no step
-XMNR vprep ngate vss vss sg13_lv_nmos w=44u l=2u ng=5    ; 55 uA from the iref diode, 11 uA for each of five PMOS units
+XMNGO ngate startb vss vss sg13_lv_nmos w=1u l=0.13u     ; and at vss after
+XMNR vprep ngate vss vss sg13_lv_nmos w=44u l=2u ng=5    ; 55 uA, 11 uA for each of five PMOS units
 XMPRS vgsc start vprep vss sg13_lv_nmos w=8u l=0.13u     ; ties vgsc to the replica, a few mV
 
 * turn to the PMOS reference
@@ -177,8 +185,8 @@ XDB capb pha vss vss sg13_lv_nmos w=4u l=0.13u          ; empties C_b while clk 
 XCB capb vss cap_cmim w=24.5u l=24.5u                   ; matches XCA
 
 * clk periods since wake-up
-* C_1 charges while pha is high and shares into C_2 while phb is high, so count climbs about a quarter
-* of the way to vdd each clk period and passes the threshold of its inverter after about two.
+* C_1 charges while pha is high and shares into C_2 while phb is high, so count climbs about 30 % of the
+* way to vdd each clk period and passes the Schmitt trigger in bias_core after about three.
 XMPC pump phai vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMPS count phbi pump vdd sg13_lv_pmos w=0.5u l=0.13u
 XCP pump vss cap_cmim w=6u l=6u                         ; C_1, 55 fF
