@@ -85,9 +85,9 @@ vsel2 sel2 0 0
 
 * start at the common modes with every latch holding a zero
 * A latch left free is bistable in the operating point, which then converged only through the
-* transient fallback. The reference starts from its wake-up estimate, so it has settled long before
-* the code step is taken.
-.ic v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={0.55*vdd} v(vgn)={0.55*vdd} v(xbias.count)=0
+* transient fallback. The reference starts from its operating point with its wake-up estimate off,
+* so nothing hands over during the decisions, and it has settled long before the code step is taken.
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={0.55*vdd} v(vgn)={0.55*vdd} v(xbias.count)={vdd}
 .ic v(q0)=0 v(xquantizer.q0b)={vdd} v(xquantizer.xlatch0.op)={vdd} v(xquantizer.xlatch0.on)=0
 .ic v(q1)=0 v(xquantizer.q1b)={vdd} v(xquantizer.xlatch1.op)={vdd} v(xquantizer.xlatch1.on)=0
 .ic v(q2)=0 v(xquantizer.q2b)={vdd} v(xquantizer.xlatch2.op)={vdd} v(xquantizer.xlatch2.on)=0
