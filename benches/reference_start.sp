@@ -30,7 +30,7 @@ Xdut iref pd pdb clk vdd 0 vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota
 Xbias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm bias
 .ends ottava_bias
 vmeterdac ib_dac dacin 0
-XMdac dacin dacin 0 0 sg13_lv_nmos w=4u l=2u
+XMdac dacin dacin 0 0 sg13_lv_nmos w=4u l=8u
 cdac dacin 0 150f
 XMmix ib_mix ib_mix 0 0 sg13_lv_nmos w=2u l=2u
 cmix ib_mix 0 2p

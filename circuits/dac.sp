@@ -3,9 +3,9 @@
 .subckt dac sel0 sel1 sel2 vgp vgn vsink ibias pd vdd vss
 
 * reference from ibias
-XMD ibias ibias vss vss sg13_lv_nmos w=4u l=2u          ; 10 uA diode, L 2u for matching
-XMR pref ibias vss vss sg13_lv_nmos w=4u l=2u           ; 1:1 into the PMOS diode
-XMPD pref pref vdd vdd sg13_lv_pmos w=6u l=2u ng=10     ; 10 uA, 0.6u fingers, wide enough to leave the units headroom at ss_cold
+XMD ibias ibias vss vss sg13_lv_nmos w=4u l=8u          ; 10 uA diode, long for strong inversion, where XMR copies it within 5 % at any pref
+XMR pref ibias vss vss sg13_lv_nmos w=4u l=8u           ; 1:1 into the PMOS diode
+XMPD pref pref vdd vdd sg13_lv_pmos w=24u l=2u ng=40    ; 10 uA, 0.6u fingers, wide to leave the units headroom at 1.08 V and 1.5 times the current
 XMPDN ibias pd vss vss sg13_lv_nmos w=0.3u l=0.5u       ; hold the mirror off in power-down
 cw_pref pref vss 20f                                    ; wire estimate
 
@@ -25,7 +25,7 @@ XMDP2 seld selb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMDN2 seld selb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * steered source, 4 uA
-XMS src pref vdd vdd sg13_lv_pmos w=2.4u l=2u ng=4      ; 0.4 of the diode, same 0.6u fingers
+XMS src pref vdd vdd sg13_lv_pmos w=9.6u l=2u ng=16     ; 0.4 of the diode, same 0.6u fingers
 XMSP vgp seld src vdd sg13_lv_pmos w=1u l=0.13u         ; sel low: source into vgp
 XMSN vgn selb src vdd sg13_lv_pmos w=1u l=0.13u         ; sel high: source into vgn
 
