@@ -10,4 +10,4 @@ A DC sweep of one unit in a scratch deck at ss_cold (1.078 V, 10 uA into ibias, 
 
 ## Fix
 
-The diode and the unit sources are twice as wide, with the same 0.6 um fingers and the same 0.4 ratio. In the same sweep the unit fell 0.3 % at 0.70 V and 0.7 % at 0.75 V, and read 3.91 uA at ss_cold, 4.22 uA at tt and 4.46 uA at ff_hot for 10 uA in. The wake deck then read 0.54 % at ss_cold. The code step at tt rose from 213.7 to 221.4 mV and k from 1.525 to 1.580 (quantizer bench).
+The diode and the unit sources were made twice as wide, with the same 0.6 um fingers and the same 0.4 ratio. In the same sweep the unit fell 0.3 % at 0.70 V and 0.7 % at 0.75 V, and read 3.91 uA at ss_cold for 10 uA in, and the wake deck read 0.54 % at ss_cold. That width moved the code step over its row at ff_hot, and the final sizing is in dac-turn-corners.md.
