@@ -4,7 +4,7 @@ Quantizer gain: thresholds and code step at one corner
 .param fine=0 toggle=0 stepping=1
 .param ladder0=-0.139 ladder1=0 ladder2=0.139
 .param found0=-0.139 found1=0 found2=0.139
-.param window=4m rampstep=1m overdrive=1m
+.param window=3m rampstep=1m overdrive=1m
 
 * supply, iref from a PMOS mirror on the bench supply
 vsupply supply 0 {vdd}
@@ -37,25 +37,25 @@ rlon losourcen lo_n 50
 * integrator outputs as a source through 300 ohm with 100 fF a side
 * The differential input is the sum of two stimuli, one for each run, switched by fine and toggle.
 vcmint intcm 0 {vdd/2}
-* ramps of 1 mV a cycle across the window around each ladder voltage, one cycle of hold before each
+* ramps of 1 mV a cycle across 6 mV around each ladder voltage, one cycle of hold before each
 vfinep finep intcm pwl(
-+ 0 {fine*(ladder0-window)/2} {4*tper+20n} {fine*(ladder0-window)/2}
-+ {(4+2*window/rampstep)*tper+20n} {fine*(ladder0+window)/2}
-+ {(4+2*window/rampstep)*tper+21n} {fine*(ladder1-window)/2}
-+ {(5+2*window/rampstep)*tper+20n} {fine*(ladder1-window)/2}
-+ {(5+4*window/rampstep)*tper+20n} {fine*(ladder1+window)/2}
-+ {(5+4*window/rampstep)*tper+21n} {fine*(ladder2-window)/2}
-+ {(6+4*window/rampstep)*tper+20n} {fine*(ladder2-window)/2}
-+ {(6+6*window/rampstep)*tper+20n} {fine*(ladder2+window)/2})
++ 0 {fine*(ladder0-window)/2} {3*tper+20n} {fine*(ladder0-window)/2}
++ {(3+2*window/rampstep)*tper+20n} {fine*(ladder0+window)/2}
++ {(3+2*window/rampstep)*tper+21n} {fine*(ladder1-window)/2}
++ {(4+2*window/rampstep)*tper+20n} {fine*(ladder1-window)/2}
++ {(4+4*window/rampstep)*tper+20n} {fine*(ladder1+window)/2}
++ {(4+4*window/rampstep)*tper+21n} {fine*(ladder2-window)/2}
++ {(5+4*window/rampstep)*tper+20n} {fine*(ladder2-window)/2}
++ {(5+6*window/rampstep)*tper+20n} {fine*(ladder2+window)/2})
 vfinen finen intcm pwl(
-+ 0 {-fine*(ladder0-window)/2} {4*tper+20n} {-fine*(ladder0-window)/2}
-+ {(4+2*window/rampstep)*tper+20n} {-fine*(ladder0+window)/2}
-+ {(4+2*window/rampstep)*tper+21n} {-fine*(ladder1-window)/2}
-+ {(5+2*window/rampstep)*tper+20n} {-fine*(ladder1-window)/2}
-+ {(5+4*window/rampstep)*tper+20n} {-fine*(ladder1+window)/2}
-+ {(5+4*window/rampstep)*tper+21n} {-fine*(ladder2-window)/2}
-+ {(6+4*window/rampstep)*tper+20n} {-fine*(ladder2-window)/2}
-+ {(6+6*window/rampstep)*tper+20n} {-fine*(ladder2+window)/2})
++ 0 {-fine*(ladder0-window)/2} {3*tper+20n} {-fine*(ladder0-window)/2}
++ {(3+2*window/rampstep)*tper+20n} {-fine*(ladder0+window)/2}
++ {(3+2*window/rampstep)*tper+21n} {-fine*(ladder1-window)/2}
++ {(4+2*window/rampstep)*tper+20n} {-fine*(ladder1-window)/2}
++ {(4+4*window/rampstep)*tper+20n} {-fine*(ladder1+window)/2}
++ {(4+4*window/rampstep)*tper+21n} {-fine*(ladder2-window)/2}
++ {(5+4*window/rampstep)*tper+20n} {-fine*(ladder2-window)/2}
++ {(5+6*window/rampstep)*tper+20n} {-fine*(ladder2+window)/2})
 * 1 mV overdrive alternating each cycle around each found threshold, five cycles a latch after the
 * first latch's eight
 vtogglep togglep finep pwl(
@@ -128,7 +128,7 @@ alterparam fine = 1
 alterparam ladder0 = $minus
 alterparam ladder2 = $plus
 reset
-tran 1n 1.26u
+tran 1n 1u
 rusage trantime
 meas tran vh find v(half) at=1n
 let inputdiff = v(sourcep) - v(sourcen)
@@ -141,10 +141,10 @@ meas tran tclkfall when v(clk)=$&vh fall=1 from=$&tclk
 let clk_delay_ns = (tclk - tlo)*1e9
 let clk_high_ns = (tclkfall - tclk)*1e9
 
-* average vcm over 20 cycles
-meas tran ivcm avg i(vsensevcm) from=400n to=1.2u
-meas tran vcmmax max v(vcm) from=400n to=1.2u
-meas tran vcmmin min v(vcm) from=400n to=1.2u
+* average vcm over 15 cycles
+meas tran ivcm avg i(vsensevcm) from=400n to=1u
+meas tran vcmmax max v(vcm) from=400n to=1u
+meas tran vcmmin min v(vcm) from=400n to=1u
 let vcm_ripple_mv = (vcmmax - vcmmin)*1e3
 let vcm_na = ivcm*1e9
 
@@ -153,8 +153,8 @@ let vcm_na = ivcm*1e9
 * outside the window leaves its measure undefined, which stops the run.
 let index = 0
 foreach output q0 q1 q2
-  let ramp_start = (4 + 9*index)*period + 20e-9
-  let ramp_end = ramp_start + 8*period
+  let ramp_start = (3 + 7*index)*period + 20e-9
+  let ramp_end = ramp_start + 6*period
   unlet qfirst tflip tedge vat vbefore
   let tcheck = ramp_start + period
   meas tran qfirst find v($output) at=$&tcheck
@@ -185,13 +185,13 @@ echo "thr2_mv = $&thr2_mv"
 echo "thr_spacing_mv = $&thr_spacing_mv"
 set spacing = "$&thr_spacing_mv"
 
-* code step, count 2 from 1140 to 1180 ns and count 1 from 1180 to 1220 ns
+* code step, count 2 from 900 to 940 ns and count 1 from 940 to 980 ns
 * Each interval spans one LO period, so the reference's ripple at twice the LO drops out.
 let vd = v(outp) - v(outn)
 unlet va vb vc
-meas tran va find vd at=1140.5n
-meas tran vb find vd at=1180.5n
-meas tran vc find vd at=1220.5n
+meas tran va find vd at=900.5n
+meas tran vb find vd at=940.5n
+meas tran vc find vd at=980.5n
 let code_step_mv = 1e3 * ((vc - vb) - (vb - va))
 let k_ratio = code_step_mv/$spacing
 echo "code_step_mv = $&code_step_mv"
