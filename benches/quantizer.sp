@@ -1,7 +1,7 @@
 Quantizer gain: thresholds and code step at one corner
 
 .param tper=40n
-.param fine=0 toggle=0 stepping=1
+.param fine=0 toggle=0 stepping=1 estimate=1
 .param ladder0=-0.139 ladder1=0 ladder2=0.139
 .param found0=-0.139 found1=0 found2=0.139
 .param window=3m rampstep=1m overdrive=1m
@@ -85,9 +85,10 @@ vsel2 sel2 0 0
 
 * start at the common modes with every latch holding a zero
 * A latch left free is bistable in the operating point, which then converged only through the
-* transient fallback. The reference starts from its operating point with its wake-up estimate off,
-* so nothing hands over during the decisions, and it has settled long before the code step is taken.
-.ic v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={0.55*vdd} v(vgn)={0.55*vdd} v(xbias.count)={vdd}
+* transient fallback. The first run starts the reference from its wake-up estimate, because from zero
+* current its code step still rose by 2 % between 0.9 and 1.9 us. The second run, which needs no
+* DAC, keeps the estimate off, so nothing hands over during its decisions.
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={0.55*vdd} v(vgn)={0.55*vdd} v(xbias.count)={vdd*(1-estimate)}
 .ic v(q0)=0 v(xquantizer.q0b)={vdd} v(xquantizer.xlatch0.op)={vdd} v(xquantizer.xlatch0.on)=0
 .ic v(q1)=0 v(xquantizer.q1b)={vdd} v(xquantizer.xlatch1.op)={vdd} v(xquantizer.xlatch1.on)=0
 .ic v(q2)=0 v(xquantizer.q2b)={vdd} v(xquantizer.xlatch2.op)={vdd} v(xquantizer.xlatch2.on)=0
@@ -204,6 +205,7 @@ set f1 = "$&found_q1"
 set f2 = "$&found_q2"
 alterparam fine = 0
 alterparam stepping = 0
+alterparam estimate = 0
 alterparam toggle = 1
 alterparam found0 = $f0
 alterparam found1 = $f1
