@@ -11,3 +11,5 @@ The unit current is 0.4 of the DAC's input only when the NMOS copy XMR sees the 
 ## Fix
 
 XMD and XMR are 4/8 um, in strong inversion, and the PMOS diode and the unit sources are four times their first width (24 um and 9.6 um of 0.6 um fingers). In the same sweep the unit reads between 0.979 (ss_slow_hot) and 1.046 (ff_hot) of 0.4 times its input at 0.65 V, and 0.962 at ss_slow_hot with the drain at 0.82 V. The input node rises to 0.55 V at tt and 0.68 V at ss_slow_hot, which still leaves the bias block's copy 0.13 V of headroom there.
+
+The quantizer bench then read a code step of 215.0, 179.2 and 235.7 mV and k of 1.535, 1.498 and 1.603 at tt, ss_cold and ff_hot, and k from 1.182 (ss_slow_hot, see quantizer-gain-slow-hot.md) to 1.580 (ss_cold_bcs) at the crossed corners.

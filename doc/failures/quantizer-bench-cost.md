@@ -10,6 +10,8 @@ The latches regenerate at every clk edge, so each LO period costs about the same
 
 ## Fix
 
-The bench reads the ladder's top to bottom voltage at the operating point and ramps 1 mV a cycle across 8 mV around minus that voltage, zero and that voltage, with the DAC toggling in the same run for the code step (1.26 us). A threshold outside its window leaves its measure undefined and stops the run. The decisions follow in a second run of 0.72 us. The figures do not move when the step limit is halved: at tt, 1 ns and 0.5 ns gave the same thresholds (-139.98, 0.124 and 140.23 mV), code step (221.4 mV), k (1.580) and decision time (0.638 ns), and a clk delay of 4.958 and 4.936 ns. A relative tolerance of 1e-3 stopped on a time step too small, so the bench keeps 1e-4. The bench now takes 159 CPU seconds at tt. The figures come from the schematic.
+The bench reads the ladder's top to bottom voltage at the operating point and ramps 1 mV a cycle across 6 mV around minus that voltage, zero and that voltage, with the DAC toggling in the same run for the code step (1 us). The ladder and the found thresholds differed by 1.2 mV at most over the eight corners. A threshold outside its window leaves its measure undefined and stops the run. The decisions follow in a second run of 0.72 us. The bench now takes 87 to 118 CPU seconds a corner. The figures come from the schematic.
 
-With the reference started from its wake-up estimate, the first decisions came while the estimate handed over, before that hand-over was made smooth (see reference-wake-handover.md), and read no flip at 165 and 205 ns. The bench now starts the reference with the estimate off, so nothing hands over during a run.
+The figures do not move when the step limit is halved: at tt, 1 ns and 0.5 ns gave thresholds of -139.98, 0.124 and 140.23 mV both times, a code step of 215.00 and 215.07 mV, k of 1.5346 and 1.5350, a clk delay of 4.942 and 4.954 ns and a decision time of 0.638 ns. A relative tolerance of 1e-3 stopped on a time step too small, so the bench keeps 1e-4.
+
+Two traps were met on the way. Started from zero current, the reference's code step still rose from 211.0 to 215.1 mV between 0.9 and 1.9 us, so the first run starts it from its wake-up estimate, which reads 215.0 mV at 0.9 us and 215.3 mV at 1.9 us. And while the estimate's hand-over still moved pbias (see reference-wake-handover.md), latch 0 missed its first two 1 mV decisions, so the second run, which needs no DAC, keeps the estimate off.

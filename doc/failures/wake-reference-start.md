@@ -14,4 +14,4 @@ A second copy with ib_mix taken straight from pbias, as iref's mirrors did befor
 
 Until clk has run about three periods, replicas fed from iref hold the reference at the current of tt: four PMOS units beside the reference diode take 55 uA from the iref diode, vctl sits on an NMOS replica of its transistor, and the amplifier senses vr on both sides. A small capacitor pumped by the two clk phases counts the periods through a Schmitt trigger. The quantizer's three bias capacitors went from 18 um to 6 um a side, so clk starts within about 70 ns at ss_cold. ib_mix is now within 10 % of final 60 ns after release at ss_cold, and the loop trims the rest by about 300 ns. The DAC unit's source also needed headroom (see dac-unit-headroom.md).
 
-The same deck then read 0.90 mV and 0.03 % at tt, 5.96 mV and 0.35 % at ss_cold, and 0.44 mV and 0.02 % at ff_hot, with 0.60 uA of power-down current at ff_hot.
+With the DAC's final sizing, `signoff sim signoff/ottava.toml wake` then read a common-mode error of 0.87, 6.02 and 0.44 mV and a unit error of 0.048, 0.105 and 0.047 % at tt, ss_cold and ff_hot, with 0.60 uA of power-down current at ff_hot. `signoff sim benches/crossed.toml wake` read 3.77 mV and 0.39 % at ss_cold_bcs, 1.07 mV and 0.17 % at ff_slow_hot_wcs, 3.21 mV and 0.93 % at ss_slow_hot, 1.31 mV and 0.05 % at sf, and 0.62 mV and 0.03 % at fs.
