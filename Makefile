@@ -50,7 +50,7 @@ review: rtl layout
 
 # each block's shortest bench at the crossed corners, then the loop at the two worst for k
 CROSSED := ss_cold_bcs ff_slow_hot_wcs ss_slow_hot sf fs
-CROSSED_BENCHES := ota ehmix quantizer code_step comparator_offset integrator_wake
+CROSSED_BENCHES := ota ehmix quantizer reference comparator_offset comparator_dynamic integrator_wake wake
 crossed: setup rtl layout
 	@mkdir -p $(BUILD)/crossed
 	@failed=""; \

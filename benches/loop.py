@@ -97,7 +97,7 @@ def write_deck(folder, header, netlist, tone, leak, phase, step, method, reltol,
     deck = DECK.format(tone=tone, leak=leak, phase=phase, header=header, netlist=netlist, levels="\n".join(levels),
                        root=ROOT, probes=" ".join(PROBES), step=step,
                        stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method, reltol=reltol,
-                       reference=" ".join(f".ic v({node})={value}" for node, value in reference.items()))
+                       reference="\n".join(f".ic v({node})={value}" for node, value in reference.items()))
     path = folder / "loop.sp"
     path.write_text(deck)
     return path, table
@@ -273,12 +273,10 @@ def main():
         return
 
     # Settle the reference once for every tone of this corner and sample.
-    reference, reference_cpu = {}, 0.0
-    if (ROOT / "benches" / "reference_start.sp").exists():
-        reference, reference_cpu = reference_state(folder, header, netlist)
-        print(f"loop: reference settled in its start deck, {len(reference)} nodes, {reference_cpu:.0f} CPU seconds",
-              flush=True)
-        print(f"cpu_s_reference = {reference_cpu:.1f}")
+    reference, reference_cpu = reference_state(folder, header, netlist)
+    print(f"loop: reference settled in its start deck, {len(reference)} nodes, {reference_cpu:.0f} CPU seconds",
+          flush=True)
+    print(f"cpu_s_reference = {reference_cpu:.1f}")
 
     # Run the tones side by side, one ngspice process and one thread each.
     jobs = {}
