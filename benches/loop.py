@@ -52,6 +52,9 @@ Cpinclk clk_out 0 500f
 .ic v(q0)={{vdd}} v(xdut.xqnt.q0b)=0 v(xdut.xqnt.xlatch0.op)=0 v(xdut.xqnt.xlatch0.on)={{vdd}}
 .ic v(q1)={{vdd}} v(xdut.xqnt.q1b)=0 v(xdut.xqnt.xlatch1.op)=0 v(xdut.xqnt.xlatch1.on)={{vdd}}
 .ic v(q2)=0 v(xdut.xqnt.q2b)={{vdd}} v(xdut.xqnt.xlatch2.op)={{vdd}} v(xdut.xqnt.xlatch2.on)=0
+* and with the mixer's hold latches as the LO's positive peak sets them: A, on RF plus LO, high
+.ic v(xdut.xmix.ap)={{vdd}} v(xdut.xmix.an)=0 v(xdut.xmix.xcmpa.ln)=0 v(xdut.xmix.xcmpa.lp)={{vdd}}
+.ic v(xdut.xmix.bp)=0 v(xdut.xmix.bn)={{vdd}} v(xdut.xmix.xcmpb.ln)={{vdd}} v(xdut.xmix.xcmpb.lp)=0
 * and with the switched-capacitor reference at its settled state, from the start deck
 {reference}
 
