@@ -20,7 +20,7 @@ COUNT = 128
 # the change of the integrator's output over the window, with the code step fitted in the same
 # window, which accounts for the codes' quantization. The deck starts from its operating point.
 SHORT_SETTLE = 4
-SHORT_COUNT = 16
+SHORT_COUNT = 8
 FULL_SCALE = 0.125
 # design amplitudes of the slope, in full scale
 LOW_TONE = 50.0
@@ -174,6 +174,9 @@ def run_all(jobs, steps):
             done[key] = (spent[key], steps[attempt[key]])
             continue
         if result == "stopped" and attempt[key] + 1 < len(steps):
+            # Keep the stopped run's log beside the repeat.
+            log = deck.with_suffix(".log")
+            log.rename(log.with_suffix(f".stopped{attempt[key]}.log"))
             attempt[key] += 1
             print(f"loop: {key} stopped on a time step too small after {cpu:.0f} CPU seconds; "
                   f"repeated with step {steps[attempt[key]]}", flush=True)
