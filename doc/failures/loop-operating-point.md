@@ -11,3 +11,7 @@ The decks started the LO at its zero crossing, so the LO squarer and both mixer 
 ## Fix
 
 The LO now starts at its peak (the RF and the leak keep their phase to the LO), and the loop decks set each latch and its set-reset latch to count 2 with `.ic`. The same ss_cold deck then found its operating point by dynamic gmin stepping within 6 CPU seconds, and the typical 100 mV runs gave their first code 2 within 3 cycles, where they had needed 18 before.
+
+## Chopped mixer and switched-capacitor reference
+
+Once the chopped mixer and the switched-capacitor reference met on one branch, the typical loop bench (`signoff sim signoff/ottava.toml loop --corner tt -j 3`, extracted OTA) stopped its 0 mV and 100 mV decks at their first time point three times each: gmin and source stepping failed and the transient fallback ended with a time step too small, while the 50 mV deck converged. The comparators' hold latches are bistable in the operating point, like the quantizer's, and the reference's nodes were held by `.ic` at their settled values, which left the solver a hard start. A copy of the 0 mV deck that also set both hold latches and the comparator outputs as the LO's positive peak sets them (A high, B low) found its operating point, and the loop decks now carry those two `.ic` lines.

@@ -15,3 +15,7 @@ The loop decks set `xtrtol` to 3, use the default reltol of 1e-3, KLU and a step
 ## Later runs
 
 The first full `signoff run` in CI timed out the leak, one offset sample and the ss_cold wake deck (20 and 30 minutes with about 35 loop decks on 8 cores). On a 460 ns piece of the typical 100 mV deck, 88 % of the time was device loading (3.5 ms a Newton iteration, 1525 equations, 3.6 iterations a time point) and the 0.25 ns step limit set 160 of the 272 time points a period; the rest sat within 1 ns of the two clock edges. A step limit of 1 ns cut the iterations by 13 %, abstol 1e-10 with vntol 1e-5 by 4 %, and a chgtol of 3e-14 or 1e-13 stopped the full deck with a time step too small. None was taken. What was taken: the decks start from their operating point with the latches set, which saves minutes of operating-point search at ss_cold, and the offset figure, a corrected mean for which the specification names no window, uses 8 + 48 cycles. The conversion and leak means keep the specification's 32 settling cycles and 128 codes. A tone of 8 + 128 cycles took 740 to 820 CPU seconds with 11 processes on 8 cores, an offset sample 290 to 360; a tone of 32 + 128 cycles took 765 to 949 CPU seconds in the second full run in CI. The configuration doubles every bench's time-out (patience = 2).
+
+## Chopped mixer and switched-capacitor reference
+
+With the chopped comparators, their clock and hold logic, and the switched-capacitor reference in the macro, the typical 50 mV tone of 32 + 128 cycles took 1,103 CPU seconds (`signoff sim signoff/ottava.toml loop --corner tt -j 3`, extracted OTA), and the 100 mV tone stopped on a time step too small after 582 CPU seconds before its repeat ran through. A 12-cycle copy of the 0 mV deck, run with `rusage all`, needed 23,420 Newton iterations, 4,448 accepted and 1,536 rejected time points, against 15,217, 3,238 and 846 for the same window of the first cut, and each iteration loaded about twice the devices. A step limit of 0.5 or 1 ns, abstol 1e-10 with vntol 1e-5, or both changed the iterations by under 3 %; xtrtol at 5 and reltol at 2e-3 stopped with a time step too small; xtrtol at 7 saved 21 % of the iterations on that window but had stopped full decks before (loop-timestep.md), so it was not taken. The short windows of the 0 mV point, the leak and the offset fell from 4 + 16 to 4 + 8 cycles: on the typical 0 mV run the corrected mean over 8 codes differed from the one over 16 by 0.001 mV at the RF port.
