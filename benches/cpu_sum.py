@@ -14,7 +14,9 @@ FIGURE = re.compile(r"^(cpu_s\w*) = ([0-9.]+)$")
 def bench_seconds(folder):
     """Sum of the cpu_s figures that each bench's runs printed, by bench."""
     sums = {}
-    for log in sorted(folder.glob("build/signoff/*/spec/*/**/run.log")):
+    logs = list(folder.glob("build/signoff/*/spec/*/**/run.log"))
+    logs += list(folder.glob("build/signoff/*/spec/*/**/command.log"))
+    for log in sorted(logs):
         bench = log.relative_to(folder / "build" / "signoff").parts[2]
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line.strip())

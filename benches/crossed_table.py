@@ -32,6 +32,7 @@ def main():
     folder = pathlib.Path(sys.argv[1])
     runs = [log for log in sorted(folder.glob("*/spec/*/*/run.log")) if "_sample_" not in log.parent.name]
     runs += sorted(folder.glob("*/spec/*/*/*/run.log"))
+    runs += sorted(folder.glob("*/spec/*/*/command.log"))
     if not runs:
         sys.exit(f"crossed_table: no run.log under {folder}")
     table = {}

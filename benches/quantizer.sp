@@ -105,7 +105,10 @@ cclk clk 0 20f
 .include $ROOT/circuits/quantizer.sp
 .include $ROOT/circuits/integrator.sp
 
-.option method=gear reltol=1e-4
+* Every node gets 1e12 ohm to ground. At ss_cold the operating point did not converge with the
+* extracted OTA, whose rsil bodies and dummy poly bars are 45 nodes held by capacitance alone and
+* tied to ground through 1e15 ohm by the extraction.
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(half) v(clk) v(q0) v(q1) v(q2) v(lo_p) v(lo_n) v(sourcep) v(sourcen) i(vsensevcm) v(vcm) v(outp) v(outn)
 .save v(xquantizer.top) v(xquantizer.bottom)
 

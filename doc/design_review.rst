@@ -113,6 +113,124 @@ says where that is not built yet.
      - ``ota`` bench: the input CM loop broken at ``vsink`` with 32 sink units a side as its load
        (``icm_pm_deg``).
 
+Second review
+-------------
+
+The first transistor cut converted at typical and met its typical rows, and was then read as a
+design review against every row at every corner. Rows C1 to C8 are the faults found in that cut,
+and P1 to P5 those found in the changed plan. The figures of the runs named here are listed below
+the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Offset 9.34 mV sigma over the 20 samples against 3 mV. The mixer carried all of it (0.147 mV
+       with its devices matched), about three quarters from the comparators' edge timing and a
+       quarter from drivers, switches, sources and sinks.
+     - serious
+     - Both comparators chopped by clk, at the summing node and after their own output inverters,
+       each with a hold latch (P2). A per-group breakdown with mismatch on one device group at a
+       time is in ``doc/failures/ehmix-offset-groups.md``.
+     - ``offset`` bench, 20 samples at tt; ``ehmix`` bench with ``--samples 20``;
+       ``comparator_offset`` and ``comparator_dynamic`` benches, 20 samples each.
+   * - C2
+     - Loop compression c = 0.066 at tt (0.044 ss_cold, 0.094 ff_hot), a third harmonic near
+       -44 dBc at -4 dBFS, hidden by a raised summing ratio.
+     - serious
+     - Each bridge got its own switch rails and comparator B the chop phases the other way round
+       (``doc/failures/ehmix-bridge-coupling.md``). A project row ``conversion_compression`` holds
+       c at 0.01 or less at every corner.
+     - ``loop`` bench (``compression`` from the corrected means) at every corner; ``ehmix``
+       bench (``mix_cubic``).
+   * - C3
+     - The quantizer_gain row divided a nominal step by the measured spacing and read 1.40 at
+       ff_hot where the loop had 1.86; at two crossed corners k was 2.18 and 1.02, and the loop at
+       k above 2 cycled 3, 3, 1, 1.
+     - serious
+     - A switched-capacitor reference makes the unit current follow 1/(R C), as the ladder does.
+       One bench measures the code step and the spacing at the same corner and prints their ratio.
+       A project row ``code_jumps`` fails on consecutive codes two levels apart.
+     - ``quantizer`` bench (``k_ratio``, ``code_step_mv``) at every corner and crossed corner;
+       ``loop`` bench (``code_jumps``).
+   * - C4
+     - The DAC reference drew 10.9 uA for 10, the unit source and sink differed by 5 %, and the
+       code step fell 12 % from 1.32 to 1.08 V at ff.
+     - moderate
+     - The DAC's turn and its sources were rebuilt on the switched-capacitor reference
+       (``doc/failures/dac-turn-corners.md``, ``dac-unit-current.md``).
+     - ``quantizer`` bench (``code_step_mv``), ``wake`` deck (``unit_final_ua``,
+       ``sink_final_ua``).
+   * - C5
+     - About 20,000 CPU seconds for CI, where the machine kind may have 2 cores and CI 120 minutes.
+     - serious
+     - Short corrected windows for the 0 mV point, the leak and the offset; cheaper comparator
+       benches; every bench prints its CPU time and ``.ci/run`` prints the sum.
+     - The CPU lines at the end of ``.ci/run``.
+   * - C6
+     - OTA unity gain 212.4 MHz at ff_hot on the schematic, too little margin for extraction.
+     - moderate
+     - Input pair at L 0.25 um, drivers at minimum L and a 1.1 pF Miller capacitor with a
+       two-bar nulling resistor; the OTA is drawn and every bench simulates its extracted netlist.
+     - ``ota`` bench at every corner on the extracted OTA; ``signoff run signoff/ota.toml``.
+   * - C7
+     - The loop runner repeated a deck after "timestep too small" without the log counting it, and
+       the quantizer bench's operating point converged only through the transient fallback.
+     - moderate
+     - The runner prints ``repeated_decks`` and keeps each stopped log. The quantizer bench starts
+       its latches from ``.ic`` and gives every node 1e12 ohm to ground, which the extracted OTA's
+       floating resistor bodies need at ss_cold.
+     - ``loop`` bench logs (``repeated_decks``); ``quantizer`` bench at ss_cold.
+   * - C8
+     - ``make loop`` on a fresh machine ran 15 minutes and then stopped at the plot, because
+       matplotlib came only with ``.ci/run``.
+     - minor
+     - ``make setup`` checks or installs numpy, scipy and matplotlib, and every target that
+       simulates depends on it; the loop bench checks for matplotlib before its first deck.
+     - ``make loop`` and ``make test`` with an empty HOME in ``.ci/run``.
+   * - P1
+     - The CPU budget could not hold with every loop deck at 32 + 128 cycles.
+     - serious
+     - Only the 50 and 100 mV tones keep 32 + 128 cycles. The 0 mV point, the leak and the
+       offset use 4 + 8 cycles with the mean corrected by the integrator state and the fitted
+       code step.
+     - The CPU lines at the end of ``.ci/run``.
+   * - P2
+     - Crossing the comparator outputs on each clk edge would count a driver's rise and fall
+       asymmetry three times, and a crossing at the comparator's output node leaves its first
+       inverter outside the chop.
+     - serious
+     - The output crossing sits after the comparator's own output inverters, and a latch holds
+       the crossed output from each clk edge until the slowest comparator has decided.
+     - ``comparator_dynamic`` bench, 20 samples; ``ehmix`` bench with ``--samples 20``;
+       ``offset`` bench.
+   * - P3
+     - A switched-capacitor reference is open at DC, so operating-point benches would see no unit
+       current and transient decks would start from zero.
+     - serious
+     - ``bias_rsil.sp`` is the stated rsil variant for operating-point benches, checked against
+       the settled transient by the ``reference`` bench; loop decks start the reference from
+       ``reference_start.sp``; the wake deck starts it from zero.
+     - ``reference`` bench; ``wake`` deck (``unit_error_pct``, project row ``reference_wake``).
+   * - P4
+     - A reference ripple at the LO would be rectified by the mixer into offset.
+     - moderate
+     - Two capacitors on alternate clk edges put the ripple at twice the LO.
+     - ``ehmix`` bench with the reference in place; ``wake`` deck.
+   * - P5
+     - c = 0.01 costs 1.6 dB of SNDR at -4 dBFS, and the edge bump grows to 1.5 times typical
+       at ff, 1.08 V, 85 C with wcs passives.
+     - moderate
+     - Design for c of 0.005; ``steering_saturation`` holds at every locked corner and is run at
+       the crossed corners.
+     - ``loop`` bench (``compression``) at every corner; ``ehmix`` bench at the crossed corners.
+
 Figures
 -------
 

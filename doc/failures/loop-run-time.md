@@ -19,3 +19,7 @@ The first full `signoff run` in CI timed out the leak, one offset sample and the
 ## Chopped mixer and switched-capacitor reference
 
 With the chopped comparators, their clock and hold logic, and the switched-capacitor reference in the macro, the typical 50 mV tone of 32 + 128 cycles took 1,103 CPU seconds (`signoff sim signoff/ottava.toml loop --corner tt -j 3`, extracted OTA), and the 100 mV tone stopped on a time step too small after 582 CPU seconds before its repeat ran through. A 12-cycle copy of the 0 mV deck, run with `rusage all`, needed 23,420 Newton iterations, 4,448 accepted and 1,536 rejected time points, against 15,217, 3,238 and 846 for the same window of the first cut, and each iteration loaded about twice the devices. A step limit of 0.5 or 1 ns, abstol 1e-10 with vntol 1e-5, or both changed the iterations by under 3 %; xtrtol at 5 and reltol at 2e-3 stopped with a time step too small; xtrtol at 7 saved 21 % of the iterations on that window but had stopped full decks before (loop-timestep.md), so it was not taken. The short windows of the 0 mV point, the leak and the offset fell from 4 + 16 to 4 + 8 cycles: on the typical 0 mV run the corrected mean over 8 codes differed from the one over 16 by 0.001 mV at the RF port.
+
+## Trapezoidal integration
+
+On an 8-cycle copy of the typical 0 mV deck (extracted OTA), trapezoidal integration in place of gear cut the CPU time from 61.8 to 46.9 s and the Newton iterations from 15,270 to 11,909, and the integrator outputs agreed within 0.6 mV at every register edge. The full typical loop bench with `--method trap` then stopped with a time step too small three times in its first two minutes (the 100 mV tone after 20 and 29 CPU seconds, the 50 mV tone after 104), so gear stays. A step limit of 0.5 ns gave no gain on the same copy (62.4 s), and neither did the OTA's 44 rsil bars replaced by linear resistors in a scratch copy (61.2 s): device loading of the PSP transistors is 87 % of the time.

@@ -15,3 +15,7 @@ The bench reads the ladder's top to bottom voltage at the operating point and ra
 The figures do not move when the step limit is halved: at tt, 1 ns and 0.5 ns gave thresholds of -139.98, 0.124 and 140.23 mV both times, a code step of 215.00 and 215.07 mV, k of 1.5346 and 1.5350, a clk delay of 4.942 and 4.954 ns and a decision time of 0.638 ns. A relative tolerance of 1e-3 stopped on a time step too small, so the bench keeps 1e-4.
 
 Two traps were met on the way. Started from zero current, the reference's code step still rose from 211.0 to 215.1 mV between 0.9 and 1.9 us, so the first run starts it from its wake-up estimate, which reads 215.0 mV at 0.9 us and 215.3 mV at 1.9 us. And while the estimate's hand-over still moved pbias (see reference-wake-handover.md), latch 0 missed its first two 1 mV decisions, so the second run, which needs no DAC, keeps the estimate off.
+
+## Operating point at ss_cold with the extracted OTA
+
+With the extracted OTA in place the bench stopped at ss_cold before its first time point: gmin and source stepping failed and the transient fallback ran into a time step too small, after about 110 CPU seconds. The same deck with the OTA's schematic converged. The extraction holds 45 nodes with no DC path, the rsil bodies of the resistor array and the two dummy poly bars, each tied to ground through 1e15 ohm, and at -40 C the Newton iteration did not find them. With `rshunt=1e12` on every node the operating point converged at once, and the bench read k = 1.442 and a code step of 172.5 mV at ss_cold (`signoff sim signoff/ottava.toml quantizer --corner ss_cold -j 1`, extracted OTA).
