@@ -66,7 +66,10 @@ crossed: setup rtl layout
 	  signoff sim benches/crossed.toml loop --corner $$corner -j 3 --out $(BUILD)/crossed/$${corner}_loop \
 	    > $(BUILD)/crossed/$${corner}_loop.log 2>&1 || failed="$$failed loop@$$corner"; \
 	done; \
-	$(PYTHON) benches/crossed_table.py $(BUILD)/crossed > doc/crossed_corners.md; \
+	echo "crossed: leak in phase with the LO at tt"; \
+	signoff sim benches/crossed.toml leak_in_phase --corner tt -j 1 --out $(BUILD)/crossed/tt_leak_in_phase \
+	  > $(BUILD)/crossed/tt_leak_in_phase.log 2>&1 || failed="$$failed leak_in_phase@tt"; \
+	$(PYTHON) benches/crossed_table.py $(BUILD)/crossed > doc/crossed_corners_table.md; \
 	if [ -n "$$failed" ]; then echo "crossed: failed or missed:$$failed"; exit 1; fi
 
 unit: setup
