@@ -70,4 +70,11 @@ XMbpd bs1 vss vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; dummy of XMqppd, always
 XMbp1 bs2 opb bs1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; mirror of XMqp1
 XMbp2 qb q bs2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; mirror of XMqp2
 
+* stack nodes, diffusion and wire estimate
+* With only their devices' junctions, bs2 was singular in the loop's operating point, and a stack
+* node of the same kind in the mixer stopped loop decks on a time step too small.
+cw_qs1 qs1 vss 1f
+cw_qs2 qs2 vss 1f
+cw_bs1 bs1 vss 1f
+cw_bs2 bs2 vss 1f
 .ends strongarm

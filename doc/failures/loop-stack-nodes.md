@@ -1,0 +1,13 @@
+# Loop decks stopped at stack nodes
+
+## What failed
+
+Loop decks stopped on "timestep too small ... cause unrecorded", a few ns after the LO's rising zero crossing, where clk rises. In the last CI run of the chopped mixer and at the crossed corner ff_slow_hot_wcs the runner repeated decks at a shorter step; at ff_slow_hot_wcs the 50 mV tone stopped at all three step limits, the third time at 37.6 ns, and the bench failed (`signoff sim benches/crossed.toml loop --corner ff_slow_hot_wcs -j 3`, schematic with the extracted OTA). Each stopped deck had cost up to 960 CPU seconds before it stopped.
+
+## Cause
+
+The third deck stopped after 10 CPU seconds, which made it a quick case to study. Writing every node up to the stop showed the largest step at xbm, the node between the two series NMOS of a NAND gate in the mixer's hold-window XOR, falling from 0.44 to 0.03 V in one time point. The mixer's stack nodes (xam, xbm, xhm and the series nodes of the switch-gate drivers) carry only the junctions of the devices on them, a few tenths of a fF, so the Newton iteration had nothing to hold them at the edge.
+
+## Fix
+
+Each stack node gets 1 fF of diffusion and wire estimate to vss. In scratch copies with these capacitors, the deck that had stopped at 37.6 ns, the ff_slow_hot_wcs 100 mV deck that had stopped at 1.918 us, and the typical 100 mV deck that had stopped in the last typical loop run all ran to the end at 0.23, 0.25 and 0.25 ns. The typical 100 mV tone's corrected mean moved from 0.80722 to 0.80728 of full scale. The StrongARM's output stack nodes (qs1, qs2, bs1, bs2) got the same estimate, because bs2 showed as singular in the loop's operating point.
