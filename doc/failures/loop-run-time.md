@@ -23,3 +23,7 @@ With the chopped comparators, their clock and hold logic, and the switched-capac
 ## Trapezoidal integration
 
 On an 8-cycle copy of the typical 0 mV deck (extracted OTA), trapezoidal integration in place of gear cut the CPU time from 61.8 to 46.9 s and the Newton iterations from 15,270 to 11,909, and the integrator outputs agreed within 0.6 mV at every register edge. The full typical loop bench with `--method trap` then stopped with a time step too small three times in its first two minutes (the 100 mV tone after 20 and 29 CPU seconds, the 50 mV tone after 104), so gear stays. A step limit of 0.5 ns gave no gain on the same copy (62.4 s), and neither did the OTA's 44 rsil bars replaced by linear resistors in a scratch copy (61.2 s): device loading of the PSP transistors is 87 % of the time.
+
+## Offset window
+
+A window of 2 + 6 cycles in place of 4 + 8 cut an offset sample from about 105 to 80 CPU seconds, but on the same three mismatch samples at tt it moved each sample's offset by 0.8 to 1.1 mV (-2.33, -2.24 and +0.50 mV against -3.15, -3.37 and -0.37 mV; `signoff sim ... --samples 3` of the offset bench with `--window 2 6` from a scratch configuration under `build/`, and of the offset bench itself). The first cycles after the operating point are not settled, so the offset keeps 4 + 8.

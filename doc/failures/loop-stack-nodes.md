@@ -2,7 +2,7 @@
 
 ## What failed
 
-Loop decks stopped on "timestep too small ... cause unrecorded", a few ns after the LO's rising zero crossing, where clk rises. In the last CI run of the chopped mixer and at the crossed corner ff_slow_hot_wcs the runner repeated decks at a shorter step; at ff_slow_hot_wcs the 50 mV tone stopped at all three step limits, the third time at 37.6 ns, and the bench failed (`signoff sim benches/crossed.toml loop --corner ff_slow_hot_wcs -j 3`, schematic with the extracted OTA). Each stopped deck had cost up to 960 CPU seconds before it stopped.
+Loop decks stopped on "timestep too small ... cause unrecorded", a few ns after the LO's rising zero crossing, where clk rises. In the typical loop run of the chopped mixer the 100 mV tone stopped once after 582 CPU seconds and was repeated at a shorter step. At the crossed corner ff_slow_hot_wcs the 50 mV tone stopped at all three step limits, the third time at 37.6 ns, and the bench failed (`signoff sim benches/crossed.toml loop --corner ff_slow_hot_wcs -j 3`, schematic with the extracted OTA). Each stopped deck had cost up to 960 CPU seconds before it stopped.
 
 ## Cause
 
