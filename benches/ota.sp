@@ -21,9 +21,13 @@ xvicmtop supply vicm vss rsil w=0.5u l=6664u b=0
 xvicmbot vicm vss vss rsil w=0.5u l=8144u b=0
 .ends biasref
 
+* Scale the bridge sources as the switched-capacitor reference does over corners. The input
+* common-mode loop must carry 0.5 to 1.6 times the typical sink current.
+.param bridge_scale = 1
+
 * stand in for the mixer and DAC bridges: per side 320 uA of PMOS source and 32 sink units
 .subckt bridges supply vgp vgn vsink vss
-iref srcdiode vss 10u
+iref srcdiode vss {10u * bridge_scale}
 xsrcdiode srcdiode srcdiode supply supply sg13_lv_pmos w=8u l=1u ng=2
 xsrcp vgp srcdiode supply supply sg13_lv_pmos w=256u l=1u ng=64
 xsrcn vgn srcdiode supply supply sg13_lv_pmos w=256u l=1u ng=64
@@ -102,7 +106,9 @@ cbreak3 sinkdrive vsinkload3 1
 vreplica replica 0 {0.55*vdd}
 xreplica replica vsinkota3 0 0 sg13_lv_nmos w=128u l=2u ng=64
 
-.option method=gear reltol=1e-4
+* Every node gets 1e12 ohm to ground. At ss_cold_bcs the operating point of the boosted input
+* common-mode loop did not converge without it.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
@@ -115,12 +121,14 @@ let vg_cm_v = (v(vgp1) + v(vgn1)) / 2
 let vicm_v = v(vicm1)
 let out_cm_v = (v(outp1) + v(outn1)) / 2
 let vcm_v = v(vcm1)
+let vg_cm_error_mv = (vg_cm_v - vicm_v) * 1e3
 echo "ota_ua = $&ota_ua"
 echo "vsink_v = $&vsink_v"
 echo "vg_cm_v = $&vg_cm_v"
 echo "vicm_v = $&vicm_v"
 echo "out_cm_v = $&out_cm_v"
 echo "vcm_v = $&vcm_v"
+echo "vg_cm_error_mv = $&vg_cm_error_mv"
 
 * sweep the three responses
 ac dec 40 100 10g
