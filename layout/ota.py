@@ -490,7 +490,7 @@ print('ota layout: capacitors')
 # MIM capacitors above the array. The top plate leaves on the left in TopMetal1 and drops through
 # TopVia1 beside the plate; the bottom plate leaves on the right in Metal5.
 CAP_TRACKS = ['millp', 'outp', 'cmsense', 'outn', 'milln', 'icmsf', 'icmrf']
-CAP_CHANNEL = max(P_TOP_RING + 1.0, bar_y(ORDER[-1]) + 0.5) + 1.5
+CAP_CHANNEL = max(P_TOP_RING + 1.0, BAR_BOTTOM + PITCH * (len(ORDER) - 1) + 0.5) + 1.5
 CAP_BOTTOM = CAP_CHANNEL + 0.8 * len(CAP_TRACKS) + 4.0
 CAPS = [('xccp', 27.5, 'millp', 'outp'), ('xccn', 27.5, 'milln', 'outn'), ('xcsp', 8.2, 'outp', 'cmsense'), ('xcsn', 8.2, 'outn', 'cmsense'), ('xcfilt', 36.5, 'icmsf', 'icmrf')]
 cap_exits = {}
