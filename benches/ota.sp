@@ -106,9 +106,7 @@ cbreak3 sinkdrive vsinkload3 1
 vreplica replica 0 {0.55*vdd}
 xreplica replica vsinkota3 0 0 sg13_lv_nmos w=128u l=2u ng=64
 
-* Every node gets 1e12 ohm to ground. At ss_cold_bcs the operating point of the boosted input
-* common-mode loop did not converge without it.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -81,58 +81,24 @@ xmcmrdio cmref cmref vdd vdd sg13_lv_pmos w=7u l=0.35u ng=2 ; matches xmcmdio
 * The sink diode takes only the sense side's current, so the sinks are off while the virtual grounds are low.
 xmicmtaila icmsa ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 2 units a side
 xmicmtailb icmsb ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; matches xmicmtaila
-xrdeg1 icmsa rdeg1 vss rsil w=0.5u l=102.5u b=0 ; 34.3 kohm in 24 bars, twice the first value, for the boosted load's higher gain at the crossing
-xrdeg2 rdeg1 rdeg2 vss rsil w=0.5u l=102.5u b=0 ; bar 2 of 24
-xrdeg3 rdeg2 rdeg3 vss rsil w=0.5u l=102.5u b=0 ; bar 3 of 24
-xrdeg4 rdeg3 rdeg4 vss rsil w=0.5u l=102.5u b=0 ; bar 4 of 24
-xrdeg5 rdeg4 rdeg5 vss rsil w=0.5u l=102.5u b=0 ; bar 5 of 24
-xrdeg6 rdeg5 rdeg6 vss rsil w=0.5u l=102.5u b=0 ; bar 6 of 24
-xrdeg7 rdeg6 rdeg7 vss rsil w=0.5u l=102.5u b=0 ; bar 7 of 24
-xrdeg8 rdeg7 rdeg8 vss rsil w=0.5u l=102.5u b=0 ; bar 8 of 24
-xrdeg9 rdeg8 rdeg9 vss rsil w=0.5u l=102.5u b=0 ; bar 9 of 24
-xrdeg10 rdeg9 rdeg10 vss rsil w=0.5u l=102.5u b=0 ; bar 10 of 24
-xrdeg11 rdeg10 rdeg11 vss rsil w=0.5u l=102.5u b=0 ; bar 11 of 24
-xrdeg12 rdeg11 rdeg12 vss rsil w=0.5u l=102.5u b=0 ; bar 12 of 24
-xrdeg13 rdeg12 rdeg13 vss rsil w=0.5u l=102.5u b=0 ; bar 13 of 24
-xrdeg14 rdeg13 rdeg14 vss rsil w=0.5u l=102.5u b=0 ; bar 14 of 24
-xrdeg15 rdeg14 rdeg15 vss rsil w=0.5u l=102.5u b=0 ; bar 15 of 24
-xrdeg16 rdeg15 rdeg16 vss rsil w=0.5u l=102.5u b=0 ; bar 16 of 24
-xrdeg17 rdeg16 rdeg17 vss rsil w=0.5u l=102.5u b=0 ; bar 17 of 24
-xrdeg18 rdeg17 rdeg18 vss rsil w=0.5u l=102.5u b=0 ; bar 18 of 24
-xrdeg19 rdeg18 rdeg19 vss rsil w=0.5u l=102.5u b=0 ; bar 19 of 24
-xrdeg20 rdeg19 rdeg20 vss rsil w=0.5u l=102.5u b=0 ; bar 20 of 24
-xrdeg21 rdeg20 rdeg21 vss rsil w=0.5u l=102.5u b=0 ; bar 21 of 24
-xrdeg22 rdeg21 rdeg22 vss rsil w=0.5u l=102.5u b=0 ; bar 22 of 24
-xrdeg23 rdeg22 rdeg23 vss rsil w=0.5u l=102.5u b=0 ; bar 23 of 24
-xrdeg24 rdeg23 icmsb vss rsil w=0.5u l=102.5u b=0 ; bar 24 of 24
+xrdeg1 icmsa rdeg1 vss rsil w=0.5u l=102.5u b=0 ; 17.1 kohm in 12 bars sets the loop's unity gain near 17 MHz
+xrdeg2 rdeg1 rdeg2 vss rsil w=0.5u l=102.5u b=0 ; bar 2 of 12
+xrdeg3 rdeg2 rdeg3 vss rsil w=0.5u l=102.5u b=0 ; bar 3 of 12
+xrdeg4 rdeg3 rdeg4 vss rsil w=0.5u l=102.5u b=0 ; bar 4 of 12
+xrdeg5 rdeg4 rdeg5 vss rsil w=0.5u l=102.5u b=0 ; bar 5 of 12
+xrdeg6 rdeg5 rdeg6 vss rsil w=0.5u l=102.5u b=0 ; bar 6 of 12
+xrdeg7 rdeg6 rdeg7 vss rsil w=0.5u l=102.5u b=0 ; bar 7 of 12
+xrdeg8 rdeg7 rdeg8 vss rsil w=0.5u l=102.5u b=0 ; bar 8 of 12
+xrdeg9 rdeg8 rdeg9 vss rsil w=0.5u l=102.5u b=0 ; bar 9 of 12
+xrdeg10 rdeg9 rdeg10 vss rsil w=0.5u l=102.5u b=0 ; bar 10 of 12
+xrdeg11 rdeg10 rdeg11 vss rsil w=0.5u l=102.5u b=0 ; bar 11 of 12
+xrdeg12 rdeg11 icmsb vss rsil w=0.5u l=102.5u b=0 ; bar 12 of 12
 xmicmp icms inp icmsa vss sg13_lv_nmos w=5u l=0.5u ng=1 ; half of the sense device on each virtual ground
 xmicmn icms inn icmsa vss sg13_lv_nmos w=5u l=0.5u ng=1 ; matches xmicmp
 xmicmr icmr vicm icmsb vss sg13_lv_nmos w=10u l=0.5u ng=2 ; both sense halves together
-* The cross-coupled loads cancel 6/7 of the diodes' conductance below a few megahertz, which raises
-* the loop's DC gain sevenfold. Their gates are filtered, so the loop's crossing sees the diodes alone.
-* Keep the cross devices smaller than the diodes, because a ratio above one latches the loop.
-xmicmsdio icms icms vdd vdd sg13_lv_pmos w=28u l=1u ng=7 ; seven fingers, 10.8 uA at balance
-xmicmrdio icmr icmr vdd vdd sg13_lv_pmos w=28u l=1u ng=7 ; matches xmicmsdio
-xmicmsx icms icmrf vdd vdd sg13_lv_pmos w=24u l=1u ng=6 ; six fingers against the diode's seven
-xmicmrx icmr icmsf vdd vdd sg13_lv_pmos w=24u l=1u ng=6 ; matches xmicmsx
-xrfs1 icms icmsf1 vss rsil w=0.5u l=102.5u b=0 ; 11.4 kohm in 8 bars, 46 ns with the 2 pF across the two sides
-xrfs2 icmsf1 icmsf2 vss rsil w=0.5u l=102.5u b=0 ; bar 2 of 8
-xrfs3 icmsf2 icmsf3 vss rsil w=0.5u l=102.5u b=0 ; bar 3 of 8
-xrfs4 icmsf3 icmsf4 vss rsil w=0.5u l=102.5u b=0 ; bar 4 of 8
-xrfs5 icmsf4 icmsf5 vss rsil w=0.5u l=102.5u b=0 ; bar 5 of 8
-xrfs6 icmsf5 icmsf6 vss rsil w=0.5u l=102.5u b=0 ; bar 6 of 8
-xrfs7 icmsf6 icmsf7 vss rsil w=0.5u l=102.5u b=0 ; bar 7 of 8
-xrfs8 icmsf7 icmsf vss rsil w=0.5u l=102.5u b=0 ; bar 8 of 8
-xrfr1 icmr icmrf1 vss rsil w=0.5u l=102.5u b=0 ; matches xrfs1
-xrfr2 icmrf1 icmrf2 vss rsil w=0.5u l=102.5u b=0 ; bar 2 of 8
-xrfr3 icmrf2 icmrf3 vss rsil w=0.5u l=102.5u b=0 ; bar 3 of 8
-xrfr4 icmrf3 icmrf4 vss rsil w=0.5u l=102.5u b=0 ; bar 4 of 8
-xrfr5 icmrf4 icmrf5 vss rsil w=0.5u l=102.5u b=0 ; bar 5 of 8
-xrfr6 icmrf5 icmrf6 vss rsil w=0.5u l=102.5u b=0 ; bar 6 of 8
-xrfr7 icmrf6 icmrf7 vss rsil w=0.5u l=102.5u b=0 ; bar 7 of 8
-xrfr8 icmrf7 icmrf vss rsil w=0.5u l=102.5u b=0 ; bar 8 of 8
-xcfilt icmsf icmrf cap_cmim w=36.5u l=36.5u ; 2 pF, the boost ends near 3.5 MHz
-xmicmout vsink icms vdd vdd sg13_lv_pmos w=104u l=1u ng=26 ; 26 fingers against the diode's seven, 40 uA at balance
+xmicmsdio icms icms vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; PMOS unit, 20 uA at balance
+xmicmrdio icmr icmr vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; matches xmicmsdio
+xmicmout vsink icms vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ; twice the sense side, 40 uA at balance
 xmvsink vsink vsink vss vss sg13_lv_nmos w=8u l=2u ng=4 ; four sink units, 1/16 of the 64 in the bridges
 
 * power-down pull-downs

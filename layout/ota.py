@@ -271,6 +271,9 @@ N2 = [
     ('xmpdp', 'nmos', 0.5, 0.5, 1, 'pbias', 'pd', 'vss', {'g': 'A', 'd': 'B'}),
 ]
 P = [
+    ('xmicmout', 'pmos', 32, 1, 8, 'vsink', 'icms', 'vdd', {'g': 'B', 'd': 'B'}),
+    ('xmicmsdio', 'pmos', 16, 1, 4, 'icms', 'icms', 'vdd', {'g': ('B', 0.62), 'd': 'B'}),
+    ('xmicmrdio', 'pmos', 16, 1, 4, 'icmr', 'icmr', 'vdd', {'g': ('B', 0.26), 'd': 'B'}),
     ('xmcmdio', 'pmos', 7, 0.35, 2, 'cmfb', 'cmfb', 'vdd', {'g': 'B', 'd': 'B'}),
     ('xmcmrdio', 'pmos', 7, 0.35, 2, 'cmref', 'cmref', 'vdd', {'g': ('B', -0.9), 'd': 'B'}),
     ('xmdrvp', 'pmos', 64, 0.13, 16, 'outp', 'firstp', 'vdd', {'g': 'B', 'd': 'B'}),
@@ -286,19 +289,10 @@ P = [
     ('xmpbias', 'pmos', 16, 1, 4, 'pbias', 'pbias', 'vdd', {'g': 'B', 'd': 'B'}),
     ('xmcbsrc', 'pmos', 16, 1, 4, 'vcasc', 'pbias', 'vdd', {'g': 'B', 'd': 'B'}),
 ]
-# The input common-mode loads go after the bias devices, at the right end of the PMOS row, so
-# the first-stage and bias devices keep their place above the NMOS rows.
-P_ICM = [
-    ('xmicmout', 'pmos', 104, 1, 26, 'vsink', 'icms', 'vdd', {'g': ('B', 12.0), 'd': 'B'}),
-    ('xmicmsdio', 'pmos', 28, 1, 7, 'icms', 'icms', 'vdd', {'g': ('B', 0.62), 'd': 'B'}),
-    ('xmicmsx', 'pmos', 24, 1, 6, 'icms', 'icmrf', 'vdd', {'g': 'B', 'd': 'B'}),
-    ('xmicmrx', 'pmos', 24, 1, 6, 'icmr', 'icmsf', 'vdd', {'g': 'B', 'd': 'B'}),
-    ('xmicmrdio', 'pmos', 28, 1, 7, 'icmr', 'icmr', 'vdd', {'g': ('B', 0.26), 'd': 'B'}),
-]
 
 # channel tracks, bottom to top, with empty slots that keep the first-stage outputs away from their neighbours
 CHANNEL_A = ['outp', 'ibias', 'outn', 'tail', 'pd', 'turn', 'cmtail', 'icmsa', 'icmsb', 'casp', 'casn', 'inp', 'inn']
-CHANNEL_B = ['vicm', 'vcm', 'cmsense', 'icms', 'icmr', 'cmfb', 'cmref', None, 'firstp', None, 'vcasc', None, 'firstn', None, 'pbias', 'outp', 'vsink', 'outn', 'icmsf', 'icmrf']
+CHANNEL_B = ['vicm', 'vcm', 'cmsense', 'icms', 'icmr', 'cmfb', 'cmref', None, 'firstp', None, 'vcasc', None, 'firstn', None, 'pbias', 'outp', 'vsink', 'outn']
 
 # rows and channels, bottom to top
 N1_RING = 0.0
@@ -370,9 +364,7 @@ spans = [sum(width(spec[3], spec[4]) + 1.0 + 0.7 * sum(outside(spec)) for spec i
 widest = max(spans)
 n1, n1_end = place_row(N1, N1_BASE, False, N1_RING + 0.92, None, 2.0 + (widest - spans[0]) / 2)
 n2, n2_end = place_row(N2, N2_BASE, False, N2_RING + 0.92, N2_TOP_RING + 0.08, 2.0 + (widest - spans[1]) / 2)
-
-# Start the PMOS row 13 um right of centre, where its risers clear those of the NMOS rows.
-p, p_end = place_row(P + P_ICM, P_BASE, True, P_RING + 0.92, P_TOP_RING + 0.08, 2.0 + (widest - spans[2]) / 2 + 13.0)
+p, p_end = place_row(P, P_BASE, True, P_RING + 0.92, P_TOP_RING + 0.08, 2.0 + (widest - spans[2]) / 2)
 row_end = max(n1_end, n2_end, p_end) + 2.0
 
 # tie rings
@@ -432,23 +424,20 @@ BAR = 102.5
 PITCH = 1.0
 CHAINS = [
     ('dummy', ['dummy']),
-    ('rf', [f'rfs{k}' for k in range(1, 9)] + [f'rfr{k}' for k in range(1, 9)]),
-    ('rdeg', [f'rdeg{k}' for k in range(1, 25)]),
+    ('rdeg', [f'rdeg{k}' for k in range(1, 13)]),
     ('sense', [f'sp{k}' for k in range(1, 8)] + [f'sn{k}' for k in range(1, 15)] + [f'sp{k}' for k in range(8, 15)]),
     ('rz', ['zp1', 'zn1', 'zn2', 'zp2']),
     ('dummy', ['dummy']),
 ]
 ORDER = [bar for _, bars in CHAINS for bar in bars]
 SERIES = {
-    'rfs': ('icms', [f'rfs{k}' for k in range(1, 9)], 'icmsf'),
-    'rfr': ('icmr', [f'rfr{k}' for k in range(1, 9)], 'icmrf'),
-    'rdeg': ('icmsa', [f'rdeg{k}' for k in range(1, 25)], 'icmsb'),
+    'rdeg': ('icmsa', [f'rdeg{k}' for k in range(1, 13)], 'icmsb'),
     'zp': ('firstp', ['zp1', 'zp2'], 'millp'),
     'zn': ('firstn', ['zn1', 'zn2'], 'milln'),
     'sp': ('outp', [f'sp{k}' for k in range(1, 15)], 'cmsense'),
     'sn': ('outn', [f'sn{k}' for k in range(1, 15)], 'cmsense'),
 }
-LINKS = ['icmsf', 'icmrf', 'icms', 'icmr', 'firstp', 'icmsa', 'outp', 'millp', 'cmsense', 'milln', 'outn', 'icmsb', 'firstn']
+LINKS = ['firstp', 'icmsa', 'outp', 'millp', 'cmsense', 'milln', 'outn', 'icmsb', 'firstn']
 link_x = {net: row_end + 1.2 + 0.8 * k for k, net in enumerate(LINKS)}
 BAR_LEFT = row_end + 1.2 + 0.8 * len(LINKS) + 1.0
 BAR_BOTTOM = 1.0
@@ -489,10 +478,10 @@ print('ota layout: capacitors')
 
 # MIM capacitors above the array. The top plate leaves on the left in TopMetal1 and drops through
 # TopVia1 beside the plate; the bottom plate leaves on the right in Metal5.
-CAP_TRACKS = ['millp', 'outp', 'cmsense', 'outn', 'milln', 'icmsf', 'icmrf']
+CAP_TRACKS = ['millp', 'outp', 'cmsense', 'outn', 'milln']
 CAP_CHANNEL = max(P_TOP_RING + 1.0, BAR_BOTTOM + PITCH * (len(ORDER) - 1) + 0.5) + 1.5
 CAP_BOTTOM = CAP_CHANNEL + 0.8 * len(CAP_TRACKS) + 4.0
-CAPS = [('xccp', 27.5, 'millp', 'outp'), ('xccn', 27.5, 'milln', 'outn'), ('xcsp', 8.2, 'outp', 'cmsense'), ('xcsn', 8.2, 'outn', 'cmsense'), ('xcfilt', 36.5, 'icmsf', 'icmrf')]
+CAPS = [('xccp', 27.5, 'millp', 'outp'), ('xccn', 27.5, 'milln', 'outn'), ('xcsp', 8.2, 'outp', 'cmsense'), ('xcsn', 8.2, 'outn', 'cmsense')]
 cap_exits = {}
 
 
