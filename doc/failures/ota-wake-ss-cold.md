@@ -10,4 +10,4 @@ A copy of the wake deck under build/ that also wrote vgp, vgn and vsink showed t
 
 ## Fix
 
-Not fixed. A start-up pair in the schematic OTA (two NMOS of 8u/0.25u with their gates on vcm, from the tail into the cascode sources) gave the first stage a pull-down while the virtual grounds are low. The outputs then stayed near 0.45 V and the virtual grounds between 0.3 and 0.44 V until the mixer's sources came on, but the run to 1.07 V from 1.24 us remained, and the wake deck read 33.4 mV and 6.71 % at ss_cold (1.5 mV and 0.18 % at tt). The run to 1.07 V happens while the sinks are already at the loop's maximum, so it is set by the mixer's start-up, whose NMOS switch rail comes up after its sources.
+Not fixed. A start-up pair in the schematic OTA (two NMOS of 8u/0.25u with their gates on vcm, from the tail into the cascode sources) gave the first stage a pull-down while the virtual grounds are low. The outputs then stayed near 0.45 V and the virtual grounds between 0.3 and 0.44 V until the mixer's sources came on, but the run to 1.07 V from 1.24 us remained, and the wake deck read 33.4 mV and 6.71 % at ss_cold (1.5 mV and 0.18 % at tt). The run to 1.07 V happens while the sinks are already at the top of the loop's range, so it is set by the currents that the mixer delivers during its start-up. The mixer's nodes were not written in these runs.
