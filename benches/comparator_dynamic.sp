@@ -46,14 +46,31 @@ set num_threads=1
 let duty = vector(4)
 
 * high time of each latch pair over two LO periods, chopped and then with clk held
+* The chopped run takes 0.1 ns steps at reltol 1e-4, which moved no sample's high time by more
+* than 0.3 ps against 0.05 ns steps, while 0.2 ns steps or reltol 1e-3 moved it by up to
+* 0.9 ps. The unchopped figure spreads by 19 mV, so its run takes the coarse settings.
 let k = 0
 while k < 2
   let mode = 1 - k
   alterparam running = $&mode
   reset
-  tran 0.05n 130n
+  if k = 0
+    option reltol=1e-4
+    tran 0.1n 116n
+  else
+    option reltol=1e-3
+    tran 0.2n 116n
+  end
   let da = v(xdut.ap) - v(xdut.an)
   let db = v(xdut.bp) - v(xdut.bn)
+  let ra1 = 1e9
+  let fa1 = 1e9
+  let ra2 = 1e9
+  let fa2 = 1e9
+  let rb1 = 1e9
+  let fb1 = 1e9
+  let rb2 = 1e9
+  let fb2 = 1e9
   meas tran ra1 when da=0 rise=2
   meas tran fa1 when da=0 fall=2
   meas tran ra2 when da=0 rise=3
@@ -62,12 +79,15 @@ while k < 2
   meas tran fb1 when db=0 fall=2
   meas tran rb2 when db=0 rise=3
   meas tran fb2 when db=0 fall=3
+  * An edge that is missing leaves its measure at 1e9, which the wrap below would hide, so
+  * such a run reads 1e9 ps and can never pass.
+  let missing = (ra1 + fa1 + ra2 + fa2 + rb1 + fb1 + rb2 + fb2) gt 1
   let highs_a = ((fa2 - ra2) + (fa1 - ra1))/2
   let highs_b = ((fb2 - rb2) + (fb1 - rb1))/2
   let ha = (highs_a - 40e-9*floor(highs_a/40e-9) - 20e-9)*1e12
   let hb = (highs_b - 40e-9*floor(highs_b/40e-9) - 20e-9)*1e12
-  let duty[2*k] = ha
-  let duty[2*k+1] = hb
+  let duty[2*k] = ha + 1e9*missing
+  let duty[2*k+1] = hb + 1e9*missing
   destroy all
   let k = k + 1
 end

@@ -1,7 +1,7 @@
 comparator offset at the summing node
 .include $ROOT/circuits/ehmix.sp
 
-.param vicm={0.55*vdd} chop=0
+.param vicm={0.55*vdd}
 
 * supply behind the header resistance
 vsup sup 0 {vdd}
@@ -13,9 +13,12 @@ ibias 0 ibias 10u
 rbias ibias 0 10meg
 vpd pd 0 0
 
-* LO pins ramped slowly through the trip points, RF pins at the common mode, all through 50 ohm
-vlop lop_src 0 pwl(0 0.785 100n 0.785 3.1u 0.815)
-vlon lon_src 0 0.8
+* LO pins ramped up and back down through the trip points in each chop state, RF pins at the
+* common mode, all through 50 ohm
+* The run starts from a wide LO difference, where the operating point converges without
+* stepping, and reaches the ramps' start 20 ns before the first ramp.
+vlop lop_src 0 pwl(0 1.05 10n 1.05 20n 0.788 40n 0.788 340n 0.812 640n 0.788 700n 0.788 1000n 0.812 1300n 0.788)
+vlon lon_src 0 pwl(0 0.55 10n 0.55 20n 0.8)
 rlop lop_src lo_p 50
 rlon lon_src lo_n 50
 vrfp rfp_src 0 0.8
@@ -23,8 +26,9 @@ vrfn rfn_src 0 0.8
 rrfp rfp_src rf_p 50
 rrfn rfn_src rf_n 50
 
-* clk held in one chop state, through the quantizer driver's impedance
-vclk clk_src 0 {chop*vdd}
+* clk low for the first pair of ramps and high for the second, through the quantizer driver's
+* impedance
+vclk clk_src 0 pwl(0 0 650n 0 650.1n {vdd})
 rclk clk_src clk 300
 
 * integrator stand-in, virtual grounds held at vicm
@@ -47,25 +51,31 @@ let trip = vector(2)
 
 * ramp the LO difference through comparator A's trip points in each chop state
 * A DC sweep stops at the trip point in some mismatch samples, so the sweep is a transient ramp
-* of 10 uV a ns, slow against the comparator's delay of about 2 ns.
+* of 80 uV a ns over +-10.7 mV at the summing node. The comparator lags the ramp by about 8 ns,
+* and the mean of the rising and the falling ramp removes the lag.
 * The bridge switches on the first output edge and off on the last, and splits its current
 * while both switches conduct, so its threshold is the mean of the two output trip points.
+tran 1n 1300n
+let vnode = v(xdut.sap) - v(xdut.san)
+let vmid = v(vdd)/2
+let vtop = v(xdut.ap) - vmid
+let vbottom = v(xdut.an) - vmid
 let k = 0
 while k < 2
-  alterparam chop = $&k
-  reset
-  tran 1n 3.1u
-  let vnode = v(xdut.sap) - v(xdut.san)
-  let vmid = v(vdd)/2
-  let vtop = v(xdut.ap) - vmid
-  let vbottom = v(xdut.an) - vmid
-  meas tran vtrip_p find vnode when vtop=0 cross=1
-  meas tran vtrip_n find vnode when vbottom=0 cross=1
-  let trip[k] = (vtrip_p + vtrip_n)/2
-  destroy all
+  let start = (k*660 + 30)*1e-9
+  let up_p = 1e9
+  let up_n = 1e9
+  let down_p = 1e9
+  let down_n = 1e9
+  meas tran up_p find vnode when vtop=0 cross=1 from=$&start
+  meas tran up_n find vnode when vbottom=0 cross=1 from=$&start
+  meas tran down_p find vnode when vtop=0 cross=2 from=$&start
+  meas tran down_n find vnode when vbottom=0 cross=2 from=$&start
+  let trip[k] = (up_p + up_n + down_p + down_n)/4
   let k = k + 1
 end
 
+* A trip point outside its ramp leaves its measure at 1e9, so the figure can never pass.
 * The chop moves the decision by the static offset in opposite directions in the two states,
 * so their mean is what reaches the duty cycle and their half difference is the raw offset.
 let cmp_offset_mv = (trip[0] + trip[1])*500
