@@ -73,21 +73,28 @@ XMB2 vbp vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=6 ; 40 uA, 1/7.7 of a source
 
 * switch rails, one set a bridge
 * The switches run in saturation, so a source node stays put whichever virtual ground takes
-* its current. The PMOS switch gates fall to vpl, about one switch Vsg plus the source's Vdsat
-* below vdd, and the NMOS gates rise to vnh. Each bridge has its own rails, because a rail
-* shared by both bridges carried one bridge's edges into the other and compressed the transfer.
-* The diodes are set with the gate charge that the switches pump into the rails at 25 MHz.
-XMB3A vpla ibias vss vss sg13_lv_nmos w=4u l=2u ng=2 ; 20 uA, two bias units
-XMB4A vpla vpla vdd vdd sg13_lv_pmos w=1.85u l=1u ; narrow diode, Vsg near 0.8 V at tt
+* its current. The PMOS switch gates fall to vpl and the NMOS gates rise to vnh. Each rail is a
+* replica switch, diode-connected at about the switch's current density, above a drop device
+* that shares its gate and runs in triode. The replica sets the source node one drop below vdd
+* (and the sink node one drop above ground) whatever the corner, and the drop follows the
+* steering devices' Vdsat. Each bridge has its own rails, because a rail shared by both bridges
+* carried one bridge's edges into the other and compressed the transfer. The switch gates pump
+* about 5 uA into vpl at 25 MHz, which the replica's width allows for.
+XMB3A vpla ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 40 uA, four bias units
+XMRPA vpla vpla tpa vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; replica switch, 35 uA of the switch's 314 uA at tt
+XMDPA tpa vpla vdd vdd sg13_lv_pmos w=11.4u l=2u ; drop near 0.25 V at tt, source geometry
 XCPLA vpla vdd cap_cmim w=51.6u l=51.6u ; 4 pF absorbs the switch gate charge
 XMB5A vnha vbp vdd vdd sg13_lv_pmos w=45u l=2u ng=3 ; 20 uA, half of XMB2
-XMB6A vnha vnha vss vss sg13_lv_nmos w=0.55u l=2u ; narrow diode, Vgs near 0.85 V at tt
+XMRNA vnha vnha tna vss sg13_lv_nmos w=1.8u l=0.13u ; replica switch at about the switch's density
+XMDNA tna vnha vss vss sg13_lv_nmos w=0.15u l=0.3u ; drop, short so that it varies less over the corners than the sink
 XCNHA vnha vss cap_cmim w=51.6u l=51.6u ; 4 pF
-XMB3B vplb ibias vss vss sg13_lv_nmos w=4u l=2u ng=2 ; 20 uA, two bias units
-XMB4B vplb vplb vdd vdd sg13_lv_pmos w=1.85u l=1u ; narrow diode, Vsg near 0.8 V at tt
+XMB3B vplb ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 40 uA, four bias units
+XMRPB vplb vplb tpb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; as XMRPA
+XMDPB tpb vplb vdd vdd sg13_lv_pmos w=11.4u l=2u ; as XMDPA
 XCPLB vplb vdd cap_cmim w=51.6u l=51.6u ; 4 pF absorbs the switch gate charge
 XMB5B vnhb vbp vdd vdd sg13_lv_pmos w=45u l=2u ng=3 ; 20 uA, half of XMB2
-XMB6B vnhb vnhb vss vss sg13_lv_nmos w=0.55u l=2u ; narrow diode, Vgs near 0.85 V at tt
+XMRNB vnhb vnhb tnb vss sg13_lv_nmos w=1.8u l=0.13u ; as XMRNA
+XMDNB tnb vnhb vss vss sg13_lv_nmos w=0.15u l=0.3u ; as XMDNA
 XCNHB vnhb vss cap_cmim w=51.6u l=51.6u ; 4 pF
 
 * drivers, bridge A
