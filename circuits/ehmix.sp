@@ -79,13 +79,13 @@ XMB2 vbp vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=6 ; 40 uA, 1/7.7 of a source
 * (and the sink node one drop above ground) whatever the corner, and the drop follows the
 * steering devices' Vdsat. Each bridge has its own rails, because a rail shared by both bridges
 * carried one bridge's edges into the other and compressed the transfer. The switch gates pump
-* about 5 uA into vpl at 25 MHz, which the replica's width allows for.
+* about 7 uA of the 40 uA into vpl at 25 MHz, which the replica's width allows for.
 XMB3A vpla ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 40 uA, four bias units
-XMRPA vpla vpla tpa vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; replica switch, 35 uA of the switch's 314 uA at tt
+XMRPA vpla vpla tpa vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; replica switch, 33 uA at tt, 1.3 times the switch's density
 XMDPA tpa vpla vdd vdd sg13_lv_pmos w=11.4u l=2u ; drop near 0.25 V at tt, source geometry
 XCPLA vpla vdd cap_cmim w=51.6u l=51.6u ; 4 pF absorbs the switch gate charge
 XMB5A vnha vbp vdd vdd sg13_lv_pmos w=45u l=2u ng=3 ; 20 uA, half of XMB2
-XMRNA vnha vnha tna vss sg13_lv_nmos w=1.8u l=0.13u ; replica switch at about the switch's density
+XMRNA vnha vnha tna vss sg13_lv_nmos w=1.8u l=0.13u ; replica switch, 19 uA at tt, 1.1 times the switch's density
 XMDNA tna vnha vss vss sg13_lv_nmos w=0.15u l=0.3u ; drop, short so that it varies less over the corners than the sink
 XCNHA vnha vss cap_cmim w=51.6u l=51.6u ; 4 pF
 XMB3B vplb ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 40 uA, four bias units

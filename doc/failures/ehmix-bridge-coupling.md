@@ -38,3 +38,32 @@ What is left varies with the corner. The final design gives, with the same bench
 | fs | -0.30 | 0.002 |
 
 This misses the design aim (mix_cubic near 0.3 and c of 0.005). With held virtual grounds, a copy with an ideal comparator core (a tanh of the pair's gate voltages) and one with clk held both still compress the comparator outputs' duty cycle by about 2 % from 25 to 125 mV at tt, against 0.2 % for an ideal limiter on the same summing network. Ideal supply, bias lines, sink gate, source impedance and linear resistors in place of rsil each left it in place, and so did a faster preamp or second stage. The remainder therefore sits in the input chopper or the latch path, and it is not found yet. Under mismatch the cubic term also spreads (1.64 per V^2 sigma over 20 samples at tt), because a sample's offset moves the kink.
+
+## Replica rails
+
+The rails that track the switches (see the steering headroom note) raised the mixer bench's cubic term. With `signoff sim signoff/ottava.toml ehmix --corner C -j 1` and `benches/crossed.toml` (schematic), c from the 0, 50 and 100 mV means is:
+
+| Corner | mix_cubic, per V^2 | c | c before |
+|---|---|---|---|
+| tt | -1.24 | 0.031 | 0.020 |
+| ss_cold | -0.36 | -0.006 | -0.013 |
+| ff_hot | -1.58 | 0.038 | 0.027 |
+| ff_slow_hot_wcs | -0.87 | 0.019 | 0.018 |
+| ss_cold_bcs | -0.24 | -0.010 | -0.014 |
+| ss_slow_hot | +0.67 | -0.026 | -0.037 |
+| sf | -1.66 | 0.035 | 0.033 |
+| fs | -0.66 | 0.014 | 0.002 |
+
+Scratch copies of the mixer and its bench under `build/` (not kept), each run once at tt with the same bench, split the change:
+
+| Copy | Steering saturation, mV | c |
+|---|---|---|
+| the design before, narrow-diode rails | -14.2 | 0.020 |
+| narrow-diode PMOS rails, replica NMOS rails | -10.4 | 0.019 |
+| replica PMOS rails, narrow-diode NMOS rails | 26.8 | 0.029 |
+| replica rails, PMOS drop 15 um, NMOS drop 1 um by 2 um | -18.7 | 0.027 |
+| replica rails, PMOS drop 12.5 um, NMOS drop 0.78 um by 2 um | 32.2 | 0.035 |
+| replica rails as built (PMOS drop 11.4 um) | 27.3 | 0.031 |
+| as built, 8 pF in place of 4 pF on each vpl | 23.9 | 0.032 |
+
+The PMOS rails carry the change. It does not follow the source node's level, since the three PMOS drops moved that node by about 50 mV without a trend in c, and it does not come from the rail's ripple, since twice the capacitance left c in place. What is left between the two rails is their impedance at low frequency. The narrow diode carried only a few uA once the switch gates' pumped charge was taken off, so vpl moved with the pumped current, and the replica, at 33 uA, holds it. If the pumped charge changes with the RF amplitude, the old rail shifted the source nodes with it, and that may have cancelled part of the compression that the mixer has without it. This was not tested.

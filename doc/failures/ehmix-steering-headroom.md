@@ -28,3 +28,24 @@ The rails also track the corners badly. The source node sits one switch Vsg abov
 Wider sources (694.5 um) and PMOS switches (192 um) and the rail diodes set for ss_cold put the row's corner, ss_cold, at +8.7 mV. Three virtual-ground capacitors of 3 pF in place of 2 pF gained only 11 mV on the PMOS switches at tt, and a virtual ground at 0.5 vdd in place of 0.55 vdd moved the shortfall to the NMOS switches (-51 mV at tt). Both were scratch copies under `build/`.
 
 Not fixed: tt, ff_hot and the crossed corners stay below zero. The rails need to track the switches. A rail made of a replica switch, diode-connected at the switch's current density, above a fixed drop of about one source Vdsat, puts the source node that drop below vdd whatever the corner, and its body bias matches the switch's. That drop must not come from rsil alone, whose temperature coefficient moves it by a third between ss_cold and ff_slow_hot_wcs.
+
+## Replica rails
+
+Each rail is now a replica of its switch, diode-connected, above a drop device that shares the replica's gate and runs in triode. The PMOS replica (16 um by 0.13 um) carries 33 of the rail's 40 uA at tt, the rest being the gate charge that the switches pump in, and its drop device has the source's length (11.4 um by 2 um), so the drop is near 0.25 V at tt. The NMOS replica (1.8 um by 0.13 um) carries 19 uA. Its first drop device had the sink's length as well, but it rose by 160 mV from ss_cold to ff_hot against 80 mV for the sink's Vdsat, which left 7.5 mV on the sinks at ss_cold and 7 mV on the NMOS switches at ff_hot. A drop device of 0.15 um by 0.3 um changes far less over the corners. The drop is a MOS device in both rails, so it follows the kit's MOS corner and not the rsil corner.
+
+`signoff sim signoff/ottava.toml ehmix --corner C -j 1` and `signoff sim benches/crossed.toml ehmix --corner C -j 1` then give (schematic, worst over the sweep):
+
+| Corner | Sources, mV | Sinks | PMOS switches | NMOS switches | Row figure |
+|---|---|---|---|---|---|
+| tt | 52 | 58 | 27 | 57 | 27.3 |
+| ss_cold | 15 | 93 | 52 | 65 | 15.3 |
+| ff_hot | 81 | 36 | 22 | 32 | 22.3 |
+| ff_slow_hot_wcs | 77 | 36 | -72 | -35 | -71.7 |
+| ss_cold_bcs | 11 | 89 | 51 | 61 | 11.3 |
+| ss_slow_hot | 41 | 66 | -58 | -20 | -57.9 |
+| sf | 31 | 82 | 22 | 61 | 21.8 |
+| fs | 44 | 31 | 37 | 40 | 31.4 |
+
+The locked corners, sf and fs are met, and so is ss_cold_bcs. The two hot corners at 1.08 V are not. At ff_slow_hot_wcs the PMOS side has 5 mV in all between the source and the switch, against 79 mV at tt, because the virtual grounds' edge bump there is about 1.5 times the typical one, and at ss_slow_hot it has -17 mV. No split of the drop can meet them, since the rails can't make up for the low supply. The rails draw 40 uA more than before (48 uW at 1.2 V).
+
+The sources and sinks have more drain voltage at tt than before, so the switches' mismatch moves their current less (see the offset note). The mixer bench cut to its RF-off run, in a configuration under `build/` that includes the project's (`signoff sim CONFIG mix0 --corner tt --samples 20 -j 1`), gives i_mean_ua_0 of 0.136 uA sigma, 1.41 mV at the RF port at 96.7 uA/V, against 0.188 uA and 1.94 mV before (schematic). The cut bench is the full bench's first transient.
