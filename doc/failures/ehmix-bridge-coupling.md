@@ -67,3 +67,7 @@ Scratch copies of the mixer and its bench under `build/` (not kept), each run on
 | as built, 8 pF in place of 4 pF on each vpl | 23.9 | 0.032 |
 
 The PMOS rails carry the change. It does not follow the source node's level, since the three PMOS drops moved that node by about 50 mV without a trend in c, and it does not come from the rail's ripple, since twice the capacitance left c in place. What is left between the two rails is their impedance at low frequency. The narrow diode carried only a few uA once the switch gates' pumped charge was taken off, so vpl moved with the pumped current, and the replica, at 33 uA, holds it. If the pumped charge changes with the RF amplitude, the old rail shifted the source nodes with it, and that may have cancelled part of the compression that the mixer has without it. This was not tested.
+
+The loop confirms it. The loop bench at tt was run in two parts from a configuration under `build/` that includes the project's, `python3 benches/loop.py --tones 0` and `--tones 50 100`, so that no more than two ngspice processes ran at once. Its corrected means were +0.00015, 0.41405 and 0.80848 of full scale, which give c = 0.051 (`compression` of the loop's measurement code), against 0.045 from 0.00005, 0.4122 and 0.80722 in the last CI run with the narrow-diode rails. The mixer bench's c rose by 0.011 and the loop's by 0.006, so the part the loop adds fell from 0.025 to 0.020, which is what more saturation margin on the switches should give. The 50 and 100 mV decks both stopped once on a time step too small, at 2.2 and 2.6 us, and ran through at 0.24 ns. Their repeats took 1,167 and 1,237 CPU seconds for 161 cycles, 7.2 and 7.7 s a cycle, against 6.9 s a cycle for the 50 mV deck of that CI run at 0.25 ns.
+
+Not fixed: the mixer bench's c stays at 0.031 at tt and the loop's at 0.051, against 0.01.
