@@ -15,8 +15,8 @@ vpd pd 0 0
 
 * LO pins ramped up and back down through the trip points in each chop state, RF pins at the
 * common mode, all through 50 ohm
-* The run starts from a wide LO difference, where the operating point converges without
-* stepping, and reaches the ramps' start 20 ns before the first ramp.
+* The run starts from a wide LO difference, where the operating point converges in most samples
+* without ngspice's transient fallback, and reaches the ramps' start 20 ns before the first ramp.
 vlop lop_src 0 pwl(0 1.05 10n 1.05 20n 0.788 40n 0.788 340n 0.812 640n 0.788 700n 0.788 1000n 0.812 1300n 0.788)
 vlon lon_src 0 pwl(0 0.55 10n 0.55 20n 0.8)
 rlop lop_src lo_p 50
@@ -63,19 +63,20 @@ let vbottom = v(xdut.an) - vmid
 let k = 0
 while k < 2
   let start = (k*660 + 30)*1e-9
+  let stop = (k*650 + 650)*1e-9
   let up_p = 1e9
   let up_n = 1e9
   let down_p = 1e9
   let down_n = 1e9
-  meas tran up_p find vnode when vtop=0 cross=1 from=$&start
-  meas tran up_n find vnode when vbottom=0 cross=1 from=$&start
-  meas tran down_p find vnode when vtop=0 cross=2 from=$&start
-  meas tran down_n find vnode when vbottom=0 cross=2 from=$&start
+  meas tran up_p find vnode when vtop=0 cross=1 from=$&start to=$&stop
+  meas tran up_n find vnode when vbottom=0 cross=1 from=$&start to=$&stop
+  meas tran down_p find vnode when vtop=0 cross=2 from=$&start to=$&stop
+  meas tran down_n find vnode when vbottom=0 cross=2 from=$&start to=$&stop
   let trip[k] = (up_p + up_n + down_p + down_n)/4
   let k = k + 1
 end
 
-* A trip point outside its ramp leaves its measure at 1e9, so the figure can never pass.
+* A trip point outside its own ramp leaves its measure at 1e9, so the figure can never pass.
 * The chop moves the decision by the static offset in opposite directions in the two states,
 * so their mean is what reaches the duty cycle and their half difference is the raw offset.
 let cmp_offset_mv = (trip[0] + trip[1])*500
