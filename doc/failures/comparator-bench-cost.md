@@ -19,6 +19,6 @@ The offset bench now runs once. The LO ramps up and back down at 80 uV a ns with
 | comparator_offset | 523 | 333 | 0.00236 mV sigma (mean 0.12) | 0.00122 mV sigma (mean 0.001) |
 | comparator_dynamic | 648 | 382 | 0.6946 mV sigma | 0.6943 mV sigma |
 
-With the mixer's replica rails in place (see the steering headroom note) the same commands gave 278 CPU seconds and 0.00121 mV sigma for the offset bench, and 339 CPU seconds and 0.690 mV sigma for the dynamic bench. CPU seconds on this machine move by about 10 % from run to run with the other work on it.
+With the mixer's replica rails in place (see the steering headroom note) the same commands gave 278 CPU seconds and 0.00121 mV sigma for the offset bench, and 339 CPU seconds and 0.690 mV sigma for the dynamic bench. The offset bench's 333 and 278 CPU seconds differ by the load of the other work on this machine, since neither change touched its run.
 
 Both still miss the aim of about 150 CPU seconds each. In the offset bench the transient itself takes 7 to 9 CPU seconds a sample, about 2,400 time points and 7,300 Newton iterations at 1.1 ms each. In the dynamic bench the chopped run takes 10 to 12. A measure that does not run leaves 1e9 behind in both benches, so it can never read as a figure that passes.
