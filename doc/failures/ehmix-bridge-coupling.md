@@ -70,4 +70,12 @@ The PMOS rails carry the change. It does not follow the source node's level, sin
 
 The loop confirms it. The loop bench at tt was run in two parts from a configuration under `build/` that includes the project's, `python3 benches/loop.py --tones 0` and `--tones 50 100`, so that no more than two ngspice processes ran at once. Its corrected means were +0.00015, 0.41405 and 0.80848 of full scale, which give c = 0.051 (`compression` of the loop's measurement code), against 0.045 from 0.00005, 0.4122 and 0.80722 in the last CI run with the narrow-diode rails. The mixer bench's c rose by 0.011 and the loop's by 0.006, so the part the loop adds fell from 0.025 to 0.020, which is what more saturation margin on the switches should give. The 50 and 100 mV decks both stopped once on a time step too small, at 2.2 and 2.6 us, and ran through at 0.24 ns. Their repeats took 1,167 and 1,237 CPU seconds for 161 cycles, 7.2 and 7.7 s a cycle, against 6.9 s a cycle for the 50 mV deck of that CI run at 0.25 ns.
 
+One more copy, with the PMOS rails at 20 uA (replica 6.4 um, drop 4.5 um), set the source nodes 11 mV lower than the design and gave c = 0.026 with 4.8 mV left on the PMOS switches. Leaving out the copy whose sinks were in triode, c follows the sources' worst drain margin at tt:
+
+| Sources' margin, mV | 73 | 72 | 63 | 55 | 52 | 38 |
+|---|---|---|---|---|---|---|
+| c | 0.019 | 0.020 | 0.026 | 0.029 | 0.031 | 0.035 |
+
+So the sources' output conductance at the edge of saturation carries much of the mixer's compression, through the source nodes' bumps at the edges, which depend on how far apart the two bridges switch. The narrow-diode rails left the most margin on the sources and put the PMOS switches in triode instead. The next step is a source that keeps its current with less drain voltage, or a source node held against the edge bumps, rather than another split of the PMOS budget, which is about 80 mV in all at tt.
+
 Not fixed: the mixer bench's c stays at 0.031 at tt and the loop's at 0.051, against 0.01.
