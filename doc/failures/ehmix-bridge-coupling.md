@@ -78,6 +78,6 @@ One more copy, with the PMOS rails at 20 uA (replica 6.4 um, drop 4.5 um), set t
 
 So the sources' output conductance at the edge of saturation carries much of the mixer's compression, through the source nodes' bumps at the edges, which depend on how far apart the two bridges switch. The narrow-diode rails left the most margin on the sources and put the PMOS switches in triode instead. The next step is a source that keeps its current with less drain voltage, or a source node held against the edge bumps, rather than another split of the PMOS budget, which is about 80 mV in all at tt.
 
-A copy with 2 pF from each source node to vdd, to hold the node against the edge bumps, did the opposite: saturation margin 53 mV at tt, but c = 0.066 and 11.88 uA at 125 mV. More charge on the source node at each edge compresses more. A last copy halved the source node's own capacitance instead, with sources (and their mirror) of half the width at 1 um length: c = 0.044, with 45 mV on the sources. The shorter source conducts more at its drain, which outweighed the smaller node. Both the node's charge and the source's output conductance take part, so the lever is a source of long length whose node carries less capacitance, for example with the switches split into narrower fingers or the source cascoded. That was not tried.
+A copy with 2 pF from each source node to vdd, to hold the node against the edge bumps, did the opposite: saturation margin 53 mV at tt, but c = 0.066 and 11.88 uA at 125 mV. More charge on the source node at each edge compresses more. A last copy halved the source node's own capacitance instead, with sources (and their mirror) of half the width at 1 um length: c = 0.044, with 45 mV on the sources. The shorter source conducts more at its drain, which outweighed the smaller node. Both the node's charge and the source's output conductance take part, so the lever is a source with a high output resistance whose node carries less capacitance, for example a cascoded source. That was not tried.
 
 Not fixed: the mixer bench's c stays at 0.031 at tt and the loop's at 0.051, against 0.01.
