@@ -87,7 +87,7 @@ XCPLA vpla vdd cap_cmim w=51.6u l=51.6u ; 4 pF absorbs the switch gate charge
 XMB5A vnha vbp vdd vdd sg13_lv_pmos w=45u l=2u ng=3 ; 20 uA, half of XMB2
 XMRNA vnha vnha tna vss sg13_lv_nmos w=1.8u l=0.13u ; replica switch, 19 uA at tt, 1.1 times the switch's density
 XMDNA tna vnha vss vss sg13_lv_nmos w=0.15u l=0.3u ; drop, short so that it varies less over the corners than the sink
-XCNHA vnha vss cap_cmim w=51.6u l=51.6u ; 4 pF
+XCNHA vnha vss cap_cmim w=36.5u l=36.5u ; 2 pF, so that the rail is up 400 ns after wake-up at ss_cold
 XMB3B vplb ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 40 uA, four bias units
 XMRPB vplb vplb tpb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; as XMRPA
 XMDPB tpb vplb vdd vdd sg13_lv_pmos w=11.4u l=2u ; as XMDPA
@@ -95,7 +95,7 @@ XCPLB vplb vdd cap_cmim w=51.6u l=51.6u ; 4 pF absorbs the switch gate charge
 XMB5B vnhb vbp vdd vdd sg13_lv_pmos w=45u l=2u ng=3 ; 20 uA, half of XMB2
 XMRNB vnhb vnhb tnb vss sg13_lv_nmos w=1.8u l=0.13u ; as XMRNA
 XMDNB tnb vnhb vss vss sg13_lv_nmos w=0.15u l=0.3u ; as XMDNA
-XCNHB vnhb vss cap_cmim w=51.6u l=51.6u ; 4 pF
+XCNHB vnhb vss cap_cmim w=36.5u l=36.5u ; as XCNHA
 
 * drivers, bridge A
 * Each switch closes on the first of the two latch edges and opens on the last, so a source or
