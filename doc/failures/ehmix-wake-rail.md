@@ -22,6 +22,6 @@ The mixer's bias current and its PMOS rail are within 15 mV by 1.24 us, and the 
 
 ## Fix
 
-Each NMOS switch rail now holds 2 pF in place of 4 pF, so the same 20 uA brings it up in half the time. The gate charge of an NMOS switch (about 50 fC) moves the rail by about 25 mV at each edge, and the mixer bench (`signoff sim signoff/ottava.toml ehmix --corner C -j 1`) gave the same figures within 0.5 mV of saturation margin and 0.002 in c at tt, ss_cold and ff_hot, with the sinks at tt 10 mV closer to their Vdsat (48 mV) and the NMOS switches 10 mV further from theirs.
+Each NMOS switch rail now holds 2 pF in place of 4 pF, so the same 20 uA brings it up in half the time. An NMOS switch's gate charge, about 50 fC by estimate, moves the rail by about 25 mV at each edge, and the mixer bench (`signoff sim signoff/ottava.toml ehmix --corner C -j 1`) gave the same figures within 0.5 mV of saturation margin and 0.002 in c at tt, ss_cold and ff_hot, with the sinks at tt 10 mV closer to their Vdsat (48 mV) and the NMOS switches 10 mV further from theirs.
 
 In the same copy of the wake deck at ss_cold, vnh was 14 mV low in the period from 1.36 us and 4.8 mV high in the row's first period, the sink nodes followed within 16 mV and 2.6 mV, and vsink within 10.5 mV and 3.9 mV. The deck read a common-mode error of 1.72 mV and a DAC unit error of 0.07 % (3.3 % before), so most of the DAC unit's early error came from the virtual grounds' common mode and not from the reference. It ran through without a repeat in 282 CPU seconds.
