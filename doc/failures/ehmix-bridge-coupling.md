@@ -48,13 +48,13 @@ The rails that track the switches (see the steering headroom note) raised the mi
 | tt | -1.22 | 0.031 | 0.020 |
 | ss_cold | -0.25 | -0.011 | -0.013 |
 | ff_hot | -1.58 | 0.037 | 0.027 |
-| ff_slow_hot_wcs | -0.87 | 0.019 | 0.018 |
-| ss_cold_bcs | -0.24 | -0.010 | -0.014 |
-| ss_slow_hot | +0.67 | -0.026 | -0.037 |
-| sf | -1.66 | 0.035 | 0.033 |
-| fs | -0.66 | 0.014 | 0.002 |
+| ff_slow_hot_wcs | -0.85 | 0.019 | 0.018 |
+| ss_cold_bcs | -0.15 | -0.014 | -0.014 |
+| ss_slow_hot | +0.69 | -0.026 | -0.037 |
+| sf | -1.64 | 0.032 | 0.033 |
+| fs | -0.58 | 0.012 | 0.002 |
 
-The locked corners are from the final design with 2 pF on each NMOS rail, the crossed ones from the same design with 4 pF there. Scratch copies of the mixer and its bench under `build/` (not kept), each run once at tt with the same bench, split the change:
+Every row is from the final design, with 2 pF on each NMOS rail. The scratch copies and the loop run below had 4 pF there, which moved c by at most 0.005 at the locked corners. Scratch copies of the mixer and its bench under `build/` (not kept), each run once at tt with the same bench, split the change:
 
 | Copy | Steering saturation, mV | c |
 |---|---|---|

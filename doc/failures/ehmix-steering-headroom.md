@@ -40,12 +40,12 @@ Each rail is now a replica of its switch, diode-connected, above a drop device t
 | tt | 52 | 48 | 27 | 66 | 26.8 |
 | ss_cold | 15 | 84 | 53 | 72 | 15.3 |
 | ff_hot | 81 | 27 | 22 | 39 | 21.9 |
-| ff_slow_hot_wcs | 77 | 36 | -72 | -35 | -71.7 |
-| ss_cold_bcs | 11 | 89 | 51 | 61 | 11.3 |
-| ss_slow_hot | 41 | 66 | -58 | -20 | -57.9 |
-| sf | 31 | 82 | 22 | 61 | 21.8 |
-| fs | 44 | 31 | 37 | 40 | 31.4 |
+| ff_slow_hot_wcs | 77 | 27 | -73 | -26 | -72.6 |
+| ss_cold_bcs | 11 | 80 | 51 | 67 | 11.3 |
+| ss_slow_hot | 41 | 59 | -58 | -13 | -58.0 |
+| sf | 31 | 72 | 21 | 71 | 21.2 |
+| fs | 44 | 20 | 37 | 45 | 19.8 |
 
-The three locked corners come from the final design, with 2 pF on each NMOS rail (see the wake-up note), and the crossed corners from the same design with 4 pF there, which moved the locked corners' figures by at most 0.5 mV. The locked corners, sf and fs are met, and so is ss_cold_bcs. The two hot corners at 1.08 V are not. At ff_slow_hot_wcs the PMOS side has 5 mV in all between the source and the switch, against 79 mV at tt, because the virtual grounds' edge bump there is about 1.5 times the typical one, and at ss_slow_hot it has -17 mV. No split of the drop can meet them, since the rails can't make up for the low supply. The rails draw 40 uA more than before (48 uW at 1.2 V).
+Every row comes from the final design, with 2 pF on each NMOS rail (see the wake-up note). The locked corners, sf and fs are met, and so is ss_cold_bcs. The two hot corners at 1.08 V are not. At ff_slow_hot_wcs the PMOS side has 5 mV in all between the source and the switch, against 79 mV at tt, because the virtual grounds' edge bump there is about 1.5 times the typical one, and at ss_slow_hot it has -17 mV. No split of the drop can meet them, since the rails can't make up for the low supply. The rails draw 40 uA more than before (48 uW at 1.2 V).
 
-The sources and sinks have more drain voltage at tt than before, so the switches' mismatch moves their current less (see the offset note). The mixer bench cut to its RF-off run, in a configuration under `build/` that includes the project's (`signoff sim CONFIG mix0 --corner tt --samples 20 -j 1`), gives i_mean_ua_0 of 0.136 uA sigma, 1.41 mV at the RF port at 96.7 uA/V, against 0.188 uA and 1.94 mV before (schematic). The cut bench is the full bench's first transient.
+The sources and sinks have more drain voltage at tt than before, so the switches' mismatch moves their current less (see the offset note). The mixer bench cut to its RF-off run, in a configuration under `build/` that includes the project's (`signoff sim CONFIG mix0 --corner tt --samples 20 -j 1`), gives i_mean_ua_0 of 0.137 uA sigma, 1.42 mV at the RF port at 96.7 uA/V, against 0.188 uA and 1.94 mV before (schematic). The cut bench is the full bench's first transient.
