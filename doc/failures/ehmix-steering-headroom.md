@@ -48,4 +48,4 @@ Each rail is now a replica of its switch, diode-connected, above a drop device t
 
 Every row comes from the final design, with 2 pF on each NMOS rail (see the wake-up note). The locked corners, sf and fs are met, and so is ss_cold_bcs. The two hot corners at 1.08 V are not. At ff_slow_hot_wcs the PMOS side has 5 mV in all between the source and the switch, against 79 mV at tt, because the virtual grounds' edge bump there is about 1.5 times the typical one, and at ss_slow_hot it has -17 mV. No split of the drop can meet them, since the rails can't make up for the low supply. The rails draw 40 uA more than before (48 uW at 1.2 V).
 
-The sources and sinks have more drain voltage at tt than before, so the switches' mismatch moves their current less (see the offset note). The mixer bench cut to its RF-off run, in a configuration under `build/` that includes the project's (`signoff sim CONFIG mix0 --corner tt --samples 20 -j 1`), gives i_mean_ua_0 of 0.137 uA sigma, 1.42 mV at the RF port at 96.7 uA/V, against 0.188 uA and 1.94 mV before (schematic). The cut bench is the full bench's first transient.
+The mixer's offset fell with the new rails, although the worst drain margins of the sources and sinks at tt fell too (from 72 and 53 mV). Which group carries the change was not run. The mixer bench cut to its RF-off run, in a configuration under `build/` that includes the project's (`signoff sim CONFIG mix0 --corner tt --samples 20 -j 1`), gives i_mean_ua_0 of 0.137 uA sigma, 1.42 mV at the RF port at 96.7 uA/V, against 0.188 uA and 1.94 mV before (schematic). The cut bench is the full bench's first transient.
