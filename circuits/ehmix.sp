@@ -190,4 +190,18 @@ cw_c0 c0 vss 20f
 cw_c1 c1 vss 20f
 cw_hold hold vss 15f
 cw_holdb holdb vss 15f
+
+* stack nodes, diffusion and wire estimate
+* With only their devices' junctions on them, loop decks stopped on a time step too small at xbm.
+cw_xam xam vss 1f
+cw_xbm xbm vss 1f
+cw_xhm xhm vss 1f
+cw_gpa1m gpa1m vss 1f
+cw_gpa2m gpa2m vss 1f
+cw_gna1m gna1m vss 1f
+cw_gna2m gna2m vss 1f
+cw_gpb1m gpb1m vss 1f
+cw_gpb2m gpb2m vss 1f
+cw_gnb1m gnb1m vss 1f
+cw_gnb2m gnb2m vss 1f
 .ends ehmix
