@@ -58,7 +58,9 @@ Cpinclk clk_out 0 500f
 * and with the switched-capacitor reference at its settled state, from the start deck
 {reference}
 
-.option method={method} reltol={reltol} klu
+* Every node gets 1e12 ohm to ground, because the extracted OTA's rsil bodies and dummy poly bars
+* are held by capacitance alone, and at ss_cold the operating point failed without it.
+.option method={method} reltol={reltol} klu rshunt=1e12
 .control
 set num_threads=1
 
@@ -140,6 +142,9 @@ def start(deck):
 def outcome(status, deck):
     """'ok', 'stopped' for a time step too small, or 'failed'."""
     text = deck.with_suffix(".log").read_text(errors="replace").lower()
+    # A shorter step can't help an operating point that failed.
+    if "transient op failed" in text or "initial timepoint" in text:
+        return "failed"
     if "timestep too small" in text:
         return "stopped"
     errors = [line for line in text.splitlines() if line.startswith("error") or "simulation(s) aborted" in line]

@@ -231,6 +231,68 @@ the table.
        the crossed corners.
      - ``loop`` bench (``compression``) at every corner; ``ehmix`` bench at the crossed corners.
 
+Faults found while closing the corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The row ``code_jumps`` allows no jump of two code levels, but a first-order loop with half a
+       period of DAC delay jumps two levels at some inputs for every k above about 1.3, and the
+       ``quantizer_gain`` row asks for k near 1.5. The typical 50 mV tone showed 10 such jumps.
+     - moderate
+     - None in the circuit: the two rows conflict at k from 1.3 to 1.8. A difference-equation
+       model of the loop and two changes tried in it (threshold shift, DAC timing) are in
+       ``doc/failures/loop-code-jumps.md``. The row stays on the pending list.
+     - ``loop`` bench (``code_jumps``) at every corner.
+   * - N2
+     - At ss, 1.08 V, 85 C with wcs passives the loop does not convert: the reference gives the
+       mixer's sources 1.36 times their typical current, the input common-mode loop runs out of
+       range, and the virtual grounds sit 290 mV above vicm with no drain voltage left for the
+       PMOS switches.
+     - serious
+     - Not fixed. A higher-gain input common-mode loop met the range and the accuracy but slowed
+       the wake-up at tt, so it was withdrawn (``doc/failures/ota-input-cm-range.md``,
+       ``loop-slow-hot.md``).
+     - ``make crossed`` (loop at ss_slow_hot).
+   * - N3
+     - Loop decks stopped on "timestep too small" at stack nodes with no capacitance but their
+       junctions, and each stop cost up to 960 CPU seconds before its repeat.
+     - moderate
+     - 1 fF of diffusion and wire estimate on each stack node of the mixer and the StrongARM
+       latches (``doc/failures/loop-stack-nodes.md``).
+     - ``repeated_decks`` of every loop bench.
+   * - N4
+     - The wake deck at ss_cold read 30 mV of common-mode error, because the mixer's NMOS switch
+       rail came up from a copy of the source mirror into 4 pF and was still 180 mV low 400 ns
+       after release.
+     - serious
+     - Replica rails that track the switches, and 2 pF on each NMOS rail
+       (``doc/failures/ehmix-wake-rail.md``).
+     - ``wake`` deck at every corner (``cm_error_mv``, ``unit_error_pct``).
+   * - N5
+     - The quantizer bench's operating point did not converge at ss_cold with the extracted OTA,
+       whose rsil bodies and dummy poly bars are floating nodes tied to ground through 1e15 ohm.
+     - moderate
+     - ``rshunt=1e12`` in the quantizer bench
+       (``doc/failures/quantizer-bench-cost.md``).
+     - ``quantizer`` bench at ss_cold.
+   * - N6
+     - The rails that give the steering devices their headroom raised the mixer's compression:
+       c follows the sources' drain margin, and about 80 mV of PMOS budget at tt must be shared
+       between source and switch.
+     - serious
+     - Not fixed. Three rail variants, a source-node capacitor and a shorter source are recorded
+       in ``doc/failures/ehmix-bridge-coupling.md``; a cascoded source is the next step.
+     - ``loop`` bench (``compression``), ``ehmix`` bench (``mix_cubic``).
+
 Figures
 -------
 
