@@ -13,3 +13,4 @@ The third deck stopped after 10 CPU seconds, which made it a quick case to study
 Each stack node gets 1 fF of diffusion and wire estimate to vss. In scratch copies with these capacitors, the deck that had stopped at 37.6 ns, the ff_slow_hot_wcs 100 mV deck that had stopped at 1.918 us, and the typical 100 mV deck that had stopped in the last typical loop run all ran to the end at 0.23, 0.25 and 0.25 ns. The typical 100 mV tone's corrected mean moved from 0.80722 to 0.80728 of full scale. The StrongARM's output stack nodes (qs1, qs2, bs1, bs2) got the same estimate, because bs2 showed as singular in the loop's operating point.
 
 With the stack capacitors in place, xtrtol at 7 in place of 3 was tried again on the typical 100 mV deck: it stopped at 3.035 us after 448 CPU seconds, so xtrtol stays at 3.
+On the same deck xtrtol at 5 stopped at 3.115 us after 552 CPU seconds, and reltol at 2e-3 (xtrtol 3) stopped at 0.675 us, so neither was taken.
