@@ -153,11 +153,12 @@ def outcome(status, deck):
     return "ok"
 
 
-def run_all(jobs, steps):
+def run_all(jobs, steps, complete=None):
     """Run every job, side by side; a run that stops on a time step too small is repeated with the
-    next step limit, at most len(steps) times. jobs maps a key to a function of the step that writes
-    a deck and returns its path. Returns the CPU seconds (repeats included) and the step of each key,
-    and the number of repeated runs."""
+    next step limit, at most len(steps) times, unless complete(key) finds its record already long
+    enough. jobs maps a key to a function of the step that writes a deck and returns its path.
+    Returns the CPU seconds (repeats included) and the step of each key, and the number of repeated
+    runs."""
     active = {}
     attempt = {}
     spent = {}
@@ -176,6 +177,11 @@ def run_all(jobs, steps):
         spent[key] += cpu
         result = outcome(status, deck)
         if result == "ok":
+            done[key] = (spent[key], steps[attempt[key]])
+            continue
+        if result == "stopped" and complete is not None and complete(key):
+            print(f"loop: {key} stopped on a time step too small after {cpu:.0f} CPU seconds, past the end "
+                  f"of its window, so its record is kept", flush=True)
             done[key] = (spent[key], steps[attempt[key]])
             continue
         if result == "stopped" and attempt[key] + 1 < len(steps):
@@ -306,7 +312,16 @@ def main():
                                 write_deck(run, header, netlist, tone, arguments.leak, arguments.leak_phase, step,
                                            arguments.method, arguments.reltol, cycles, reference)[0])
         tables[tone] = (name, run / "loop.txt", settle, count)
-    done, repeats = run_all(jobs, step_limits(arguments.step))
+    # A deck that stops after its window's last register edge has a complete record.
+    def complete(key):
+        name, table, settle, count = tables[float(key.split()[0])]
+        try:
+            analyse(table, vdd, settle, count)
+        except (measure.MeasureError, ValueError, IndexError, OSError):
+            return False
+        return True
+
+    done, repeats = run_all(jobs, step_limits(arguments.step), complete)
 
     results = {}
     for tone, (name, table, settle, count) in tables.items():

@@ -14,3 +14,5 @@ Each stack node gets 1 fF of diffusion and wire estimate to vss. In scratch copi
 
 With the stack capacitors in place, xtrtol at 7 in place of 3 was tried again on the typical 100 mV deck: it stopped at 3.035 us after 448 CPU seconds, so xtrtol stays at 3.
 On the same deck xtrtol at 5 stopped at 3.115 us after 552 CPU seconds, and reltol at 2e-3 (xtrtol 3) stopped at 0.675 us, so neither was taken.
+
+In the CI run after the stack capacitors, the typical 100 mV deck still stopped, at 6.475 us of its 6.5 us, after 1,352 CPU seconds, and was run again whole. The window's last register edge falls before 6.46 us, so the runner now analyses a stopped deck's record first and keeps it when it already holds the whole window (a copy of the typical record cut at 6.475 us gave the same means as the full one, and one cut at 6.40 us was refused). Only a deck that stops inside its window is repeated.
