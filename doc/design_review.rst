@@ -293,8 +293,8 @@ Faults found while closing the corners
        in ``doc/failures/ehmix-bridge-coupling.md``; a cascoded source is the next step.
      - ``loop`` bench (``compression``), ``ehmix`` bench (``mix_cubic``).
 
-Figures
--------
+Figures of the first cut
+------------------------
 
 Each figure comes from the schematic, on 2026-12-21 unless another date is named. "CI run" is ``signoff run
 signoff/ottava.toml`` inside ``.ci/run`` on a clean clone; the others are single benches.
@@ -316,3 +316,29 @@ signoff/ottava.toml`` inside ``.ci/run`` on a clean clone; the others are single
   noise that the LO chops in operation; an estimate for the model, which is not built yet.
 - R9: CI run: sat_margin_mv -61.4 at ss_cold (``ehmix`` bench at tt: -67.1), unmet and pending.
 - R10: CI run, wake deck at ff_hot: pd_current_ua 0.564.
+
+Figures of the second review
+----------------------------
+
+"CI run" below is ``.ci/run`` on a clean clone of commit 3a5456a on 2026-12-21 (8 cores), which
+ran ``signoff run`` on both configurations; its verdict was SIGNOFF OPEN, with every failure on the pending list. Every loop, leak, offset,
+wake, mixer, quantizer and OTA figure comes from the extracted OTA with the other blocks as
+schematics; the comparator figures come from the comparator's schematic.
+
+- C1: CI run, ``offset`` bench, 20 samples at tt: 1.98 mV sigma (3 mV limit, 9.34 in the first
+  cut). ``comparator_offset`` 0.0012 mV and ``comparator_dynamic_offset`` 0.687 mV sigma over 20
+  samples. The breakdown by device group is in ``doc/failures/ehmix-offset-groups.md``.
+- C2 and N6: CI run, ``compression``: 0.0456, 0.0228 and 0.0584 (tt, ss_cold, ff_hot), unmet and pending; 0.045 at tt
+  with the narrow-diode rails of the previous run. ``ehmix`` bench c: 0.031, -0.011 and 0.037.
+- C3: CI run, ``k_ratio`` 1.460 (tt), 1.442 (ss_cold), 1.533 (ff_hot); crossed corners 1.537
+  (ss_cold_bcs), 1.274 (ff_slow_hot_wcs), 1.064 (ss_slow_hot, unmet), 1.461 (sf), 1.462 (fs).
+  ``code_jumps``: 8, 4 and 28 (tt, ss_cold, ff_hot), pending.
+- C4: CI run, ``code_step`` 172.4 mV (ss_cold) to 225.4 mV (ff_hot); wake deck unit source and sink
+  at ff_hot 4.35 and 4.71 uA.
+- C5 and P1: CI run, 15,245 CPU seconds for the whole run against 12,000, unmet (see
+  ``doc/failures/loop-run-time.md``).
+- C6: CI run, OTA unity gain 279.8 to 292.0 MHz and phase margin 73.1 to 74.6 degrees on the
+  extracted netlist; crossed corners 245.1 to 294.0 MHz.
+- C7: CI run, ``repeated_decks`` 1 over all loop benches (the typical 100 mV deck, stopped at 6.475 us of 6.5 us).
+- N4: CI run, ``wake_common_mode`` 1.73 mV at ss_cold (30.0 in the previous CI run),
+  ``reference_wake`` 0.053 % at most.

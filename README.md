@@ -10,7 +10,8 @@ two comparators (RF + LO and RF - LO), so the duty cycle of their outputs carrie
 at twice the LO, and each comparator steers a current through an H-bridge straight into the
 virtual grounds of an active-RC integrator. A flash of three StrongARM latches, clocked by the LO,
 drives a three-unit current-steering DAC through a data-weighted-averaging pointer written in
-SystemVerilog. Self-mixed LO lands at the LO and its third harmonic, never at DC.
+SystemVerilog. Self-mixed LO lands at the LO and its third harmonic, never at DC. Both comparators
+are chopped by the sampling clock, so their static offset leaves the duty cycle.
 
 ```
  rf_p/n ─┬───────────────────┐
@@ -20,49 +21,59 @@ SystemVerilog. Self-mixed LO lands at the LO and its third harmonic, never at DC
                                                 │   └──────────────────┘      └──────▲───────┘───────►└──────┬──────┘
                                                 │                          clk (LO squarer and delay)        │ sel[2:0]
                                                 └◄──────────────── dac: three H-bridge units ◄──────────────┘
- iref, pd ─► bias: 10 uA mirrors, vcm and vicm dividers, PMOS supply headers for every block
+ iref, pd ─► bias: switched-capacitor reference, 10 uA mirrors, vcm and vicm dividers, PMOS supply headers
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), all from one run:
-`signoff run signoff/ottava.toml` inside `.ci/run` on a clean clone, 2026-12-21 (2502 s for all
-rows on 8 cores), whose verdict was SIGNOFF OPEN: every miss is on the pending list. The limits
-are the specification's, in `signoff/ottava.limits.toml`.
+The figures below come from one run: `.ci/run` on a clean clone of commit 3a5456a, 2026-12-21,
+on 8 cores (`make test`, which ran `signoff run` on `signoff/ota.toml` and
+`signoff/ottava.toml`). Its verdicts were SIGNOFF PASS for the OTA and SIGNOFF OPEN for the macro:
+every miss is on the pending list. Every figure is from transistors. The OTA is its extracted
+layout (capacitance only) in every bench, and the other blocks are schematics; the comparator
+rows simulate the comparator's schematic alone. The limits are the specification's, in
+`signoff/ottava.limits.toml`; the rows marked (own) are the project's. The margin is the worst
+corner's distance from its limit, as a fraction of the limit.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| conversion_monotonic | 1 | 1 | 1 | 1 |
-| conversion_slope | 0.84 to 1.14 | 1.003 | 1.107 | 0.964 |
-| conversion_slope_typical | 0.95 to 1.05 | 1.003 | | |
-| loop_delay | at most 40 ns | 21.25 | 21.21 | 21.34 |
-| lo_leak | -0.02 to 0.02 | 0.000 | 0.000 | 0.005 |
-| offset (sigma of 20 samples) | at most 3 mV | **9.34, unmet** | | |
-| ota_gain | at least 50 dB | 58.4 | 59.8 | 56.6 |
-| ota_unity_gain | at least 200 MHz | 221.8 | 230.5 | 212.4 |
-| ota_phase_margin | at least 55 deg | 63.2 | 64.5 | 62.8 |
-| cmfb_phase_margin | at least 45 deg | 57.1 | 60.3 | 53.0 |
-| input_cm_phase_margin | at least 45 deg | 67.6 | 73.3 | 61.2 |
-| wake_common_mode | at most 10 mV | 1.08 | 5.27 | 0.53 |
-| power_down_current | at most 2 uA | | | 0.564 |
-| active_power | at most 4 mW | 2.81 | | |
-| sndr, model_agreement | | not built | | |
-| logic_bench, logic_reset, flow_* | | not built | | |
-| quantizer_gain (own) | 1.2 to 1.8 | 1.44 | 1.63 | 1.40 |
-| code_step (own) | 160 to 240 mV | 213.5 | 164.0 | **266.0, unmet** |
-| comparator_offset (own, sigma of 20) | at most 0.35 mV | 0.339 | | |
-| steering_saturation (own) | at least 0 mV | | **-61.4, unmet** | |
+| Row | Limit | tt | ss_cold | ff_hot | Margin |
+|---|---|---|---|---|---|
+| conversion_monotonic | 1 | 1 | 1 | 1 | met |
+| conversion_slope | 0.84 to 1.14 | 0.977 | 1.029 | 0.951 | 10 % |
+| conversion_slope_typical | 0.95 to 1.05 | 0.977 | | | 3 % |
+| loop_delay | at most 40 ns | 21.16 | 21.13 | 21.28 | 47 % |
+| lo_leak | -0.02 to 0.02 | -0.0015 | -0.0008 | -0.0006 | 93 % |
+| offset (sigma of 20 samples) | at most 3 mV | 1.98 | | | 34 % |
+| ota_gain | at least 50 dB | 58.34 | 60.00 | 56.96 | 14 % |
+| ota_unity_gain | at least 200 MHz | 286.5 | 292.0 | 279.8 | 40 % |
+| ota_phase_margin | at least 55 deg | 73.1 | 74.6 | 73.9 | 33 % |
+| cmfb_phase_margin | at least 45 deg | 83.0 | 85.2 | 79.5 | 77 % |
+| input_cm_phase_margin | at least 45 deg | 73.1 | 78.8 | 66.6 | 48 % |
+| wake_common_mode | at most 10 mV | 0.26 | 1.73 | 0.41 | 83 % |
+| power_down_current | at most 2 uA | | | 0.598 | 70 % |
+| active_power | at most 4 mW | 2.97 | | | 26 % |
+| sndr, model_agreement | | not built | | | |
+| logic_bench, logic_reset, flow_* | | not built | | | |
+| conversion_compression (own) | at most 0.01 | **0.0456** | **0.0228** | **0.0584** | unmet |
+| code_jumps (own) | 0 | **8** | **4** | **28** | unmet |
+| quantizer_gain (own) | 1.2 to 1.8 | 1.460 | 1.442 | 1.533 | 15 % |
+| code_step (own) | 160 to 240 mV | 204.6 | 172.4 | 225.4 | 6 % |
+| reference_wake (own) | at most 1 % | 0.045 | 0.044 | 0.053 | 95 % |
+| comparator_offset (own, sigma of 20) | at most 0.35 mV | 0.0012 | | | 99 % |
+| comparator_dynamic_offset (own, sigma of 20) | at most 0.8 mV | 0.687 | | | 14 % |
+| steering_saturation (own) | at least 0 mV | 26.8 | 15.3 | 21.9 | met |
 
 The slope figures come from raw means of 128 codes after 32 settling cycles, as the specification
-defines them. The same runs' means corrected by the integrator's start and end states give 1.002,
-1.098 and 0.955. Each loop tone of that run took 765 to 949 CPU seconds (tt: 873, 905 and 913 for
-0, 50 and 100 mV), with every bench of the run sharing 8 cores; the aim is 180.
+defines them; the means corrected by the integrator's start and end states give 0.987, 1.048 and
+0.964. The run took 15,245 CPU seconds in all against the project's limit of 12,000, which is
+unmet: the loop benches took 9,663 (one typical deck stopped near its end and ran again), the
+offset bench 2,464 and the wake decks 1,076. The crossed corners are summarised in
+`doc/crossed_corners.md`.
 
 ![Typical loop with a 100 mV tone](doc/loop_tt.png)
 
-`doc/loop_tt.png` is generated: the plot function of `benches/loop.py` drew it from the 100 mV
-tone of `signoff sim signoff/ottava.toml loop --corner tt`, whose figures equal those above (`make
-loop` draws the same plot into `build/`).
+`doc/loop_tt.png` is generated by the plot function of `benches/loop.py` (`make loop`) from an
+earlier design of the typical loop, with the OTA's schematic; it shows the shape of the codes and
+the integrator output, not the figures above.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their figures in
 `signoff/pending`, which CI prints.
@@ -73,9 +84,9 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the
 pending list.
 
-From a fresh clone beside the kit (ngspice 45, Icarus Verilog, and the IHP SG13G2 PDK under
-`$PDK_ROOT`), the typical loop with a 100 mV in-phase tone prints the mean of its codes and
-writes a plot to `build/loop_tt.png`:
+From a fresh clone beside the kit (ngspice 45, Icarus Verilog, KLayout, Magic, netgen and the IHP
+SG13G2 PDK under `$PDK_ROOT`), the typical loop with a 100 mV in-phase tone prints the mean of its
+codes and writes a plot to `build/loop_tt.png`:
 
     make loop
 
@@ -84,8 +95,16 @@ configuration in `signoff/`) run with:
 
     make test
 
-`.ci/run` installs what CI needs (scipy and matplotlib from PyPI, and `make`, `procps` and `patch`
-where the machine lacks them) and then calls `make test`.
+Both targets first run `make setup`, which checks numpy, scipy and matplotlib and installs the
+ones that are missing from PyPI. `make loop` simulates the OTA's schematic; `make test` draws and
+extracts the OTA first (`make layout`). `.ci/run` installs `make`, `procps` and `patch` where the
+machine lacks them, calls `make test`, and prints the CPU seconds of each bench and of the whole
+run, which must stay under 12,000.
+
+Longer runs are make targets outside CI: `make crossed` runs each block's shortest bench at the
+crossed corners, the loop at the two crossed corners farthest from k = 1.5, and the leak with its
+leak in phase with the LO, and writes `doc/crossed_corners_table.md`. `make review` runs the benches
+that no row judges (H-bridge noise, integrator wake-up) at the three corners.
 
 ## Macro pins
 
@@ -107,36 +126,63 @@ are DC-coupled, so a differential DC at the RF port reads as offset.
 
 | Block | File | Contents |
 |---|---|---|
-| ehmix | `circuits/ehmix.sp`, `circuits/comparator.sp` | rsil summing network, two fully differential two-stage comparators, two H-bridges of 314 uA |
+| ehmix | `circuits/ehmix.sp`, `circuits/comparator.sp` | rsil summing network, two chopped two-stage comparators with hold latches, two H-bridges of 314 uA with replica switch rails |
 | integrator | `circuits/integrator.sp`, `circuits/ota.sp` | two-stage Miller OTA with resistive-sense output CM loop and the input CM loop on `vsink`, C_int of 3.2 pF and 2 pF virtual-ground capacitors a side |
-| quantizer | `circuits/quantizer.sp`, `circuits/strongarm.sp` | three StrongARM latches with SR latches, rsil threshold ladder at -133, 0 and +133 mV, LO squarer, current-starved sampling delay, clock drivers |
-| dac | `circuits/dac.sp` | three H-bridge units of 4 uA with their switch drivers |
-| bias | `circuits/bias.sp` | 10 uA mirrors from iref, vcm and vicm dividers, PMOS headers that cut each block's supply in power-down |
+| quantizer | `circuits/quantizer.sp`, `circuits/strongarm.sp` | three StrongARM latches with SR latches, rsil threshold ladder fed from the DAC's reference, LO squarer, current-starved sampling delay, clock drivers |
+| dac | `circuits/dac.sp` | three H-bridge units with their switch drivers |
+| bias | `circuits/bias.sp`, `circuits/bias_rsil.sp` | switched-capacitor reference for the DAC and mixer currents, 10 uA mirrors from iref, vcm and vicm dividers, PMOS headers that cut each block's supply in power-down; `bias_rsil.sp` is the rsil variant for operating-point benches |
 | dwa_pointer | `rtl/dwa_pointer.sv` | data-weighted-averaging pointer, co-simulated in the benches through `benches/dwa_pointer_cosim.sp` |
 | top | `circuits/ottava.sp` | the blocks above and the clk_out driver |
 
 I_u and I_mix are bridge currents: a unit pushes its current into one virtual ground and pulls
 the same current out of the other. One code step therefore moves the integrator's differential
-output by 4 I_u T / C_int = 200 mV, and the thresholds sit 133 mV apart for a quantizer gain of
-1.5.
+output by 4 I_u T / C_int, about 200 mV at tt. The reference sets I_u by a switched capacitor and
+the ladder by rsil from the same reference, so the quantizer gain k (code step over threshold
+spacing) stays near 1.5 while both follow the passives' corner.
+
+## Layout
+
+The OTA is the drawn block. `layout/ota.py` is one KLayout script that places the kit's PCells
+(SG13_dev) with both common-mode loops: the input pair and the loads interdigitated with dummies,
+the sense resistors and the nulling resistors as matched rsil bars, guard rings and explicit
+routes. `make layout` draws it into `build/layout/ota.gds`, extracts it with capacitance only
+(`signoff extract signoff/ota.toml ota`) and joins each device's fingers again
+(`layout/merge_fingers.py`), which gives `build/extracted/ota_merged.spice`.
+`signoff run signoff/ota.toml` checks DRC, LVS and the OTA's unity gain on its own, and a planted
+layout fault (`tests/cases/ota_pair_gate_crossed.patch`) must fail LVS.
+
+![OTA layout](doc/ota_layout.png)
+
+`doc/ota_layout.png` is generated by `layout/picture.py` (`make picture`).
+
+Every bench of `signoff/ottava.toml` simulates the extracted OTA, so every figure of the OTA,
+loop, leak, offset, wake, mixer and quantizer rows comes from the extracted OTA with the other
+blocks as schematics. The comparator benches simulate the comparator's schematic alone. `make
+loop` simulates the OTA's schematic.
 
 ## Benches
 
 | Bench | File | What it runs |
 |---|---|---|
-| loop | `benches/loop.py` | whole macro with 0, 50 and 100 mV in-phase tones, 32 + 128 cycles each, from its operating point with the latches set |
-| leak | `benches/loop.py` | RF off with 20 mV of LO-frequency leak on the RF port |
-| offset | `benches/loop.py` | RF off, one mismatch sample a run, 8 + 48 cycles, mean corrected by the integrator state |
+| loop | `benches/loop.py` | whole macro with 0, 50 and 100 mV in-phase tones: 32 + 128 cycles for 50 and 100 mV, 4 + 8 for 0 mV with the mean corrected by the integrator state and the fitted code step |
+| leak | `benches/loop.py` | RF off with 20 mV of LO-frequency leak on the RF port, 4 + 8 cycles, corrected mean |
+| offset | `benches/loop.py` | RF off, one mismatch sample a run, 4 + 8 cycles, corrected mean |
+| wake | `benches/wake.sp` | power-down current, then the output common mode and the DAC unit current from pd release, reference started from zero |
 | ota | `benches/ota.sp` | OTA open loop in its integrator load, and each CM loop broken on its own |
-| wake | `benches/wake.sp` | power-down current, and the output common mode 400 ns after pd falls |
-| ehmix | `benches/ehmix.sp` | mixer into the integrator, in-phase sweep 0 to 125 mV |
-| quantizer | `benches/quantizer.sp` | thresholds, their spacing and the quantizer gain k, clock delay |
-| comparator_offset | `benches/comparator_offset.sp` | comparator offset at its summing node, 20 mismatch samples |
+| ehmix | `benches/ehmix.sp` | mixer into the integrator, in-phase sweep 0 to 125 mV, cubic term and steering headroom |
+| quantizer | `benches/quantizer.sp` | thresholds, their spacing, the code step and k at the same corner, decision time |
+| comparator_offset | `benches/comparator_offset.sp` | chopped comparator's residual offset at its summing node |
+| comparator_dynamic | `benches/comparator_dynamic.sp` | duty-cycle error of both chopped comparators at the LO crossings |
+| reference | `benches/reference.sp` | switched-capacitor reference against its rsil variant |
+| reference_start | `benches/reference_start.sp` | settled reference state, with which every loop deck starts |
 | hbridge_noise | `benches/hbridge_noise.sp` | .noise of the mixer H-bridges, integrated over 125 kHz |
 | integrator_wake | `benches/integrator_wake.sp` | integrator alone from power-down release |
 
-The three loop benches write one deck for each tone, because the co-simulated pointer can't be
-restarted inside one ngspice session. Each prints its CPU time (`cpu_s`).
+The loop benches write one deck for each tone, because the co-simulated pointer can't be restarted
+inside one ngspice session. A deck that stops on "timestep too small" is run again at a 4 %
+shorter step, at most twice, and the bench prints `repeated_decks`. Each bench prints its CPU time
+(`cpu_s`).
 
 The design review of the plan and its cases are in `doc/design_review.rst`. Each design failure
-met on the way has a short note in `doc/failures/`.
+met on the way has a short note in `doc/failures/`. The crossed corners are summarised in
+`doc/crossed_corners.md`.

@@ -27,3 +27,7 @@ On an 8-cycle copy of the typical 0 mV deck (extracted OTA), trapezoidal integra
 ## Offset window
 
 A window of 2 + 6 cycles in place of 4 + 8 cut an offset sample from about 105 to 80 CPU seconds, but on the same three mismatch samples at tt it moved each sample's offset by 0.8 to 1.1 mV (-2.33, -2.24 and +0.50 mV against -3.15, -3.37 and -0.37 mV; `signoff sim ... --samples 3` of the offset bench with `--window 2 6` from a scratch configuration under `build/`, and of the offset bench itself). The first cycles after the operating point are not settled, so the offset keeps 4 + 8.
+
+## CPU budget of the whole run
+
+`.ci/run` on a clean clone of commit 3a5456a (8 cores) took 15,245 CPU seconds against the project's limit of 12,000, which stays unmet. The benches that print their time took 14,013 of it: the loop benches 9,663 (tones of 32 + 128 cycles took 1,244 to 1,441 CPU seconds, and the typical 100 mV deck stopped at 6.475 us of 6.5 us after 1,352 seconds and ran again), the offset bench 2,464 (105 to 146 a sample), the wake decks 1,076, the quantizer bench 454 and the leak bench 356. The macro costs 7 to 9 CPU seconds an LO period with all benches sharing the cores. The 32 + 128 cycles of the 50 and 100 mV tones at three corners alone take about 7,000, so the limit needs a macro that is cheaper to simulate, which means fewer transistors and edges in the mixer's clock and hold logic, the reference and the latches. Since that run the runner keeps a stopped deck whose record already holds its window, which would have saved the 1,352 seconds.
