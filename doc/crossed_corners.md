@@ -27,9 +27,9 @@ Block benches ran at each crossed corner with `make crossed`'s commands (`signof
 | ss_slow_hot | loop | no conversion: the same codes 2, 1, 1, 2 at 0, 50 and 100 mV, because the virtual grounds sat 290 mV above vicm (doc/failures/loop-slow-hot.md) |
 | sf, fs | nothing | every block figure met; k 1.461 and 1.462 |
 
-What held everywhere: the OTA on its extracted netlist (unity gain 245 to 294 MHz, phase margin 63.8 to 84.4 degrees, CM loops 66.7 to 89.9 degrees), the mixer's conversion slope (0.910 to 1.007 of its design) and the integrator's wake-up (within 0.34 mV of final 400 ns after release). The leak bench at tt with the 20 mV leak in phase with the LO read a mean of +0.00007 of full scale (`signoff sim benches/crossed.toml leak_in_phase --corner tt`), against -0.0014 with the leak in quadrature in the CI run.
+What held everywhere: the wake-up (below), the OTA on its extracted netlist (unity gain 245 to 294 MHz, phase margin 63.8 to 84.4 degrees, CM loops 66.7 to 89.9 degrees), the mixer's conversion slope (0.910 to 1.007 of its design) and the integrator's wake-up (within 0.34 mV of final 400 ns after release). The leak bench at tt with the 20 mV leak in phase with the LO read a mean of +0.00007 of full scale (`signoff sim benches/crossed.toml leak_in_phase --corner tt`), against -0.0014 with the leak in quadrature in the CI run.
 
-Two of the failures share one cause. The switched-capacitor reference gives the unit and mixer currents 1.36 to 1.5 times their typical value when the capacitors are at wcs and the transistors are hot, and the OTA's input common-mode loop cannot make the sinks follow; both the loop at ss_slow_hot and k there depend on it (doc/failures/ota-input-cm-range.md). The wake deck was not run at the crossed corners on the present design.
+Two of the failures share one cause. The switched-capacitor reference gives the unit and mixer currents 1.36 to 1.5 times their typical value when the capacitors are at wcs and the transistors are hot, and the OTA's input common-mode loop cannot make the sinks follow; both the loop at ss_slow_hot and k there depend on it (doc/failures/ota-input-cm-range.md). The wake deck ran at every crossed corner on the design of commit 04c4243 and met its rows there: common-mode error 2.01, 1.61, 2.35, 0.31 and 0.50 mV and DAC unit error 0.41, 0.49, 0.93, 0.044 and 0.034 % (ss_cold_bcs, ff_slow_hot_wcs, ss_slow_hot, sf, fs), power-down current at most 0.562 uA.
 
 ## Tables
 
