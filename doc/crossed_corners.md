@@ -12,7 +12,7 @@ The locked corners are tt, ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot 
 
 ## Results
 
-Block benches ran at each crossed corner with `make crossed`'s commands (`signoff sim benches/crossed.toml BENCH --corner C --samples 0`), on 2026-12-21. The OTA, quantizer, reference and integrator_wake figures come from commit e962687, the mixer and comparator figures from the replica-rail mixer of commit b602717; the two loop runs come from commit e962687, whose mixer still had its narrow-diode rails. Every figure comes from the schematic with the extracted OTA.
+Block benches ran at each crossed corner with `make crossed`'s commands (`signoff sim benches/crossed.toml BENCH --corner C --samples 0`), on 2026-12-21. The OTA, quantizer, reference and integrator_wake figures come from commit e962687, the mixer and comparator figures from the replica-rail mixer of commit b602717; the loop ran on both commit e962687, whose mixer still had its narrow-diode rails, and the present design of commit 04c4243. Every figure comes from the schematic with the extracted OTA.
 
 | Corner | What failed | Figure |
 |---|---|---|
@@ -21,10 +21,10 @@ Block benches ran at each crossed corner with `make crossed`'s commands (`signof
 | ff_slow_hot_wcs | quantizer_gain, code_step | k 1.274 (met), code step 241.9 mV against at most 240 |
 | ff_slow_hot_wcs | steering_saturation | -72.7 mV: the PMOS side has about 5 mV to share between source and switch |
 | ff_slow_hot_wcs | comparator_offset bench | no figure: the comparator never tripped on the bench's slow ramp, while it switched in the mixer bench (mix_slope_ratio 0.910) |
-| ff_slow_hot_wcs | loop | the 50 mV deck stopped on a time step too small at all three step limits, so the bench failed; a scratch copy with the stack capacitors of the present design ran through and read means of -0.047 and 0.417 at 50 and 100 mV, with 25 two-level code jumps |
+| ff_slow_hot_wcs | loop | on the present design (commit 04c4243) no deck stopped, but the means were -0.057 and +0.323 of full scale at 50 and 100 mV (conversion_monotonic 0), with 24 two-level code jumps and the integrator running to +1.0 V in the 100 mV tone; with the narrow-diode rails of commit e962687 the 50 mV deck had stopped at all three step limits |
 | ss_slow_hot | quantizer_gain | k 1.064 against 1.2 to 1.8 (code step 193.6 mV, spacing 182.1 mV) |
 | ss_slow_hot | steering_saturation | -57.9 mV |
-| ss_slow_hot | loop | no conversion: the same codes 2, 1, 1, 2 at 0, 50 and 100 mV, because the virtual grounds sat 290 mV above vicm (doc/failures/loop-slow-hot.md) |
+| ss_slow_hot | loop | no conversion on both designs: the same codes 2, 1, 1, 2 at 0, 50 and 100 mV (means 0.0000), because the virtual grounds sat 290 mV above vicm (doc/failures/loop-slow-hot.md) |
 | sf, fs | nothing | every block figure met; k 1.461 and 1.462 |
 
 What held everywhere: the wake-up (below), the OTA on its extracted netlist (unity gain 245 to 294 MHz, phase margin 63.8 to 84.4 degrees, CM loops 66.7 to 89.9 degrees), the mixer's conversion slope (0.910 to 1.007 of its design) and the integrator's wake-up (within 0.34 mV of final 400 ns after release). The leak bench at tt with the 20 mV leak in phase with the LO read a mean of +0.00007 of full scale (`signoff sim benches/crossed.toml leak_in_phase --corner tt`), against -0.0014 with the leak in quadrature in the CI run.

@@ -44,31 +44,31 @@
 
 | figure | ff_slow_hot_wcs | fs | sf | ss_cold_bcs | ss_slow_hot |
 |---|---|---|---|---|---|
-| cpu_s_reference | 6.1 |  |  |  | 5.4 |
-| cpu_s_0 |  |  |  |  | 104.8 |
-| mean_fs_0 |  |  |  |  | 0 |
-| corrected_fs_0 |  |  |  |  | -0.00251 |
-| code_step_mv_0 |  |  |  |  | 136 |
-| settle_cycle_0 |  |  |  |  | 0 |
-| cpu_s_50 |  |  |  |  | 1352 |
-| mean_fs_50 |  |  |  |  | 0 |
-| corrected_fs_50 |  |  |  |  | -0 |
-| code_step_mv_50 |  |  |  |  | 135.2 |
-| settle_cycle_50 |  |  |  |  | 0 |
-| cpu_s_100 |  |  |  |  | 1373 |
-| mean_fs_100 |  |  |  |  | 0 |
-| corrected_fs_100 |  |  |  |  | -5e-05 |
-| code_step_mv_100 |  |  |  |  | 135.3 |
-| settle_cycle_100 |  |  |  |  | 0 |
-| repeated_decks |  |  |  |  | 0 |
-| code_jumps |  |  |  |  | 0 |
-| monotonic |  |  |  |  | 0 |
-| slope_ratio |  |  |  |  | 0 |
-| slope_ratio_corrected |  |  |  |  | -0.0001 |
-| compression_signed |  |  |  |  | 0.00665 |
-| compression |  |  |  |  | 0.00665 |
-| delay_ns |  |  |  |  | 21.13 |
-| power_mw |  |  |  |  | 2.842 |
+| cpu_s_reference | 4.2 |  |  |  | 4.4 |
+| cpu_s_0 | 95.5 |  |  |  | 111 |
+| mean_fs_0 | 0 |  |  |  | 0 |
+| corrected_fs_0 | -0.00169 |  |  |  | -0.00258 |
+| code_step_mv_0 | 188.4 |  |  |  | 124.7 |
+| settle_cycle_0 | 0 |  |  |  | 0 |
+| cpu_s_50 | 1159 |  |  |  | 1256 |
+| mean_fs_50 | -0.05729 |  |  |  | 0 |
+| corrected_fs_50 | -0.05584 |  |  |  | -0 |
+| code_step_mv_50 | 188.9 |  |  |  | 123.8 |
+| settle_cycle_50 | 0 |  |  |  | 0 |
+| cpu_s_100 | 1205 |  |  |  | 1312 |
+| mean_fs_100 | 0.3229 |  |  |  | 0 |
+| corrected_fs_100 | 0.3193 |  |  |  | 2e-05 |
+| code_step_mv_100 | 171.2 |  |  |  | 123.6 |
+| settle_cycle_100 | 0 |  |  |  | 0 |
+| repeated_decks | 0 |  |  |  | 0 |
+| code_jumps | 24 |  |  |  | 0 |
+| monotonic | 0 |  |  |  | 0 |
+| slope_ratio | 0.9505 |  |  |  | 0 |
+| slope_ratio_corrected | 0.9378 |  |  |  | 0.0001 |
+| compression_signed | -1.118 |  |  |  | 0.00665 |
+| compression | 1.118 |  |  |  | 0.00665 |
+| delay_ns | 21.21 |  |  |  | 21.13 |
+| power_mw | 3.201 |  |  |  | 2.9 |
 
 ### ota
 
