@@ -66,7 +66,7 @@ set num_threads=1
 
 * Loosen the truncation tolerance that the co-simulation bridges cut to 1. At 7, runs stopped
 * at latch edges with a time step of 1e-22 s; 3 and 1 gave the same mean code.
-set xtrtol=3
+set xtrtol={xtrtol}
 set wr_singlescale
 set wr_vecnames
 save {probes}
@@ -96,12 +96,12 @@ def typical_header(folder):
     return header, cells
 
 
-def write_deck(folder, header, netlist, tone, leak, phase, step, method, reltol, cycles, reference):
+def write_deck(folder, header, netlist, tone, leak, phase, step, method, reltol, cycles, reference, xtrtol=3):
     levels = [inline_levels((ROOT / level).read_text()) for level in LEVELS]
     table = folder / "loop.txt"
     deck = DECK.format(tone=tone, leak=leak, phase=phase, header=header, netlist=netlist, levels="\n".join(levels),
                        root=ROOT, probes=" ".join(PROBES), step=step,
-                       stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method, reltol=reltol,
+                       stop=f"{(cycles + 1.5) * PERIOD:.4g}", table=table, method=method, reltol=reltol, xtrtol=xtrtol,
                        reference="\n".join(f".ic v({node})={value}" for node, value in reference.items()))
     path = folder / "loop.sp"
     path.write_text(deck)
@@ -267,6 +267,7 @@ def main():
     parser.add_argument("--step", default="0.25n", help="transient step limit")
     parser.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method")
     parser.add_argument("--reltol", default="1e-3", help="relative tolerance")
+    parser.add_argument("--xtrtol", default="3", help="truncation tolerance with the co-simulation bridges in")
     parser.add_argument("--folder", help="run folder outside sign-off (default build/loop)")
     parser.add_argument("--plot", help="PNG of the integrator output and codes of the last tone")
     parser.add_argument("--deck", help="run this plain deck of the macro in place of the tones, and pass on its figures")
@@ -310,7 +311,7 @@ def main():
               f"{settle} + {count} cycles, step {arguments.step}, {arguments.method}", flush=True)
         jobs[f"{tone:g} mV"] = (lambda step, run=run, tone=tone, cycles=settle + count + 1:
                                 write_deck(run, header, netlist, tone, arguments.leak, arguments.leak_phase, step,
-                                           arguments.method, arguments.reltol, cycles, reference)[0])
+                                           arguments.method, arguments.reltol, cycles, reference, arguments.xtrtol)[0])
         tables[tone] = (name, run / "loop.txt", settle, count)
     # A deck that stops after its window's last register edge has a complete record.
     def complete(key):
