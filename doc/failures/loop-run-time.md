@@ -31,3 +31,7 @@ A window of 2 + 6 cycles in place of 4 + 8 cut an offset sample from about 105 t
 ## CPU budget of the whole run
 
 `.ci/run` on a clean clone of commit 3a5456a (8 cores) took 15,245 CPU seconds against the project's limit of 12,000, which stays unmet. The benches that print their time took 14,013 of it: the loop benches 9,663 (tones of 32 + 128 cycles took 1,244 to 1,441 CPU seconds, and the typical 100 mV deck stopped at 6.475 us of 6.5 us after 1,352 seconds and ran again), the offset bench 2,464 (105 to 146 a sample), the wake decks 1,076, the quantizer bench 454 and the leak bench 356. The macro costs 7 to 9 CPU seconds an LO period with all benches sharing the cores. The 32 + 128 cycles of the 50 and 100 mV tones at three corners alone take about 7,000, so the limit needs a macro that is cheaper to simulate, which means fewer transistors and edges in the mixer's clock and hold logic, the reference and the latches. Since that run the runner keeps a stopped deck whose record already holds its window, which would have saved the 1,352 seconds.
+
+## Looser truncation with the present design
+
+On a 7.5-cycle copy of the typical 0 mV deck (schematic OTA, `rusage all`), the Newton iterations and analysis time were 14,535 and 55.7 s at gear with xtrtol 3, 13,578 and 53.1 s with a step limit of 1 ns, 12,733 and 49.2 s at xtrtol 5, 11,326 and 46.3 s at xtrtol 7, and 7,475 and 36.6 s with trapezoidal integration at xtrtol 7. itl4 at 5 or 30 changed nothing. The two cheapest settings were then run on the whole typical loop bench with the extracted OTA (`signoff sim` of a scratch configuration under `build/`, `--method trap --xtrtol 5` and `--method trap --xtrtol 7`). Every tone stopped on a time step too small within its first 3 us, at 58 to 176 CPU seconds, each time where clk rises. A stopped deck, written whole, showed clk jumping from 0.04 to 0.43 V in one 0.24 ns step and the bridge drivers' series nodes (gpa1m, gpb2m) sitting 0.18 V above vdd on coupling. With 3 fF in place of 1 fF on those eight series nodes, that deck and a gear deck at xtrtol 7 that had stopped at 1.235 us both ran through, but the whole typical bench at gear and xtrtol 7 then stopped three times in its 50 mV tone (at 115, 515 and 795 ns, again where clk rises) and failed. Neither setting was taken, and the 3 fF was withdrawn. The time step across the clk edge, not one node, is what fails, so the per-cycle cost stays about 8 CPU seconds.
