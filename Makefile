@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 BUILD := build
 
-.PHONY: all setup rtl layout picture loop review crossed unit signoff pending test clean
+.PHONY: all setup rtl layout picture loop review crossed unit signoff pending test datasheet clean
 
 all: rtl
 
@@ -81,6 +81,11 @@ signoff: setup rtl layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# datasheet table and curves from the last sign-off run of the macro
+datasheet: setup
+	$(PYTHON) benches/datasheet.py table $(BUILD)/signoff/ottava
+	$(PYTHON) benches/datasheet.py plots $(BUILD)/signoff/ottava
 
 pending:
 	@echo "signoff/pending:"

@@ -92,5 +92,10 @@ while start < 2.35e-6
 end
 let unit_error_pct = 100 * worst
 print unit_error_pct
+
+* record for the datasheet's wake-up curve
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(cm) unit
 .endc
 .end
