@@ -90,3 +90,11 @@ test: unit pending signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# pointer logic, its flow and its transistor netlist for the wake deck
+
+.PHONY: logic
+
+# self-checking pointer testbench and reset test in Icarus
+logic:
+	$(PYTHON) tests/logic/run.py
