@@ -75,7 +75,7 @@ crossed: setup rtl layout
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: setup rtl layout
+signoff: setup rtl layout flow
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -93,8 +93,15 @@ clean:
 
 # pointer logic, its flow and its transistor netlist for the wake deck
 
-.PHONY: logic
+.PHONY: logic flow
 
 # self-checking pointer testbench and reset test in Icarus
 logic:
 	$(PYTHON) tests/logic/run.py
+
+# pointer through ORFS, and its routed netlist as the kit's cells, which the wake deck includes
+flow: $(BUILD)/flow/dwa_pointer_cells.sp
+
+$(BUILD)/flow/dwa_pointer_cells.sp: rtl/dwa_pointer.sv flow/run.py flow/config.mk flow/constraint.sdc flow/pdn.tcl flow/make_tracks.tcl flow/timing.tcl
+	rm -rf $(BUILD)/flow
+	$(PYTHON) flow/run.py --work $(BUILD)/flow --netlist $@
