@@ -1,5 +1,9 @@
 * Pointer logic by co-simulation
 
+* The wake deck's power-down run sets pointer_cells to 1, which leaves the bridges and the
+* co-simulation out, because the co-simulation can't be started twice in one ngspice session.
+.param pointer_cells=0
+
 .subckt dwa_pointer clk rst_n therm0 therm1 therm2 sel0 sel1 sel2 vdd vss
 
 * bridges
@@ -8,9 +12,11 @@
 .model dwa_bits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15
 .model dwa_levels dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa_cosim"] delay=1n
+.if (pointer_cells == 0)
 Ain [clk rst_n therm2 therm1 therm0] [dclk drst dthm2 dthm1 dthm0] dwa_bits
 Alogic [dclk drst dthm2 dthm1 dthm0] [dsel2 dsel1 dsel0] dwa_logic
 Aout [dsel2 dsel1 dsel0] [drive2 drive1 drive0] dwa_levels
+.endif
 
 * cell drive and input loads
 Rdrive0 drive0 sel0 2k

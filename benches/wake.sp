@@ -15,6 +15,12 @@ Cpin1 q1 0 50f
 Cpin2 q2 0 50f
 Cpinclk clk_out 0 500f
 
+* pointer as the kit's cells, in the power-down run only
+.include $ROOT/build/flow/dwa_pointer_cells.sp
+.if (pointer_cells == 1)
+Xcells xdut.clk_b xdut.pdb q0 q1 q2 xdut.sel0 xdut.sel1 xdut.sel2 xdut.vdd_dig 0 dwa_pointer_cells
+.endif
+
 * output common mode, a probe that loads nothing
 Bcm cm 0 v=(v(xdut.intp)+v(xdut.intn))/2
 
@@ -28,11 +34,11 @@ save i(vsupply) i(viref) v(cm) v(xdut.intp) v(xdut.intn) @n.xdut.xdac.xunit0.xms
 + @n.xdut.xbias.xcore.xmdac.nsg13_lv_pmos[ids]
 tran 0.25n 2.4u
 
-* power-down current, vdd and iref together
+* power-down current with the co-simulated pointer, which draws nothing from vdd_dig
 meas tran supply_pd avg i(vsupply) from=300n to=950n
 meas tran iref_pd avg i(viref) from=300n to=950n
-let pd_current_ua = (iref_pd - supply_pd) * 1e6
-print pd_current_ua
+let pd_cosim_ua = (iref_pd - supply_pd) * 1e6
+print pd_cosim_ua
 
 * common mode from 400 ns after release, averaged over each LO period
 * The average removes the mixer's edge bumps, which recur at every LO zero crossing. A measure
@@ -92,5 +98,28 @@ while start < 2.35e-6
 end
 let unit_error_pct = 100 * worst
 print unit_error_pct
+
+* power-down current with the pointer as the kit's cells
+* The routed netlist takes the co-simulated pointer's place behind the logic header, driven by the
+* macro's own clk_b, pdb and q, which are all low in power-down. The whole deck with those cells
+* beside the co-simulation took 636 CPU seconds at ff_hot against 342 without, so this second run
+* covers power-down alone, 200 ns from the operating point. Its last two LO periods agreed with the
+* 650 ns window of the full deck within 1 nA.
+alterparam pointer_cells=1
+reset
+save i(vsupply) i(viref) v(xdut.vdd_dig) @n.xdut.xbias.xcore.xhdig.nsg13_lv_pmos[ids]
+tran 0.25n 200n
+let supply_cells = -1
+let iref_cells = 1
+let header_cells = 1
+let vdd_dig_cells = -1
+meas tran supply_cells avg i(vsupply) from=120n to=200n
+meas tran iref_cells avg i(viref) from=120n to=200n
+meas tran header_cells avg @n.xdut.xbias.xcore.xhdig.nsg13_lv_pmos[ids] from=120n to=200n
+meas tran vdd_dig_cells avg v(xdut.vdd_dig) from=120n to=200n
+let pd_current_ua = (iref_cells - supply_cells) * 1e6
+let pointer_pd_na = abs(header_cells) * 1e9
+let vdd_dig_pd_mv = vdd_dig_cells * 1e3
+print pd_current_ua pointer_pd_na vdd_dig_pd_mv
 .endc
 .end
