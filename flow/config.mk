@@ -15,28 +15,30 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# The power ring takes the core margin, so the core is small but not cramped.
+# synthesis
+# A 40 ns clock leaves the logic far from critical, so it is mapped for area.
+export ABC_AREA = 1
+
+# floorplan and power grid
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
+export PDN_TCL = $(FLOW_PROJECT)/flow/pdn.tcl
 
+# placement
+# The timing- and routability-driven passes took most of the flow's time and buy nothing here.
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+
+# clock tree
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' grid
+# routing tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_PROJECT)/flow/make_tracks.tcl
 
-# no decap cells among the fillers
+# fillers without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export PDN_TCL = $(FLOW_PROJECT)/flow/pdn.tcl
 
 # one thread, within the project's CPU share
 export NUM_CORES = 1
-
-# A 40 ns clock leaves the placer nothing to trade, and its timing- and routability-driven passes
-# took most of the flow's time on this block.
-export GPL_TIMING_DRIVEN = 0
-export GPL_ROUTABILITY_DRIVEN = 0
-
-# area mapping, since a 40 ns clock leaves the logic far from critical
-export ABC_AREA = 1

@@ -77,11 +77,14 @@ def timing(text):
     for check in ("setup", "hold"):
         if not any(values[check, corner, "derated"] < values[check, corner, "plain"] for corner in ("slow", "fast")):
             raise FlowError(f"the derate moved no {check} slack")
-    return {
+    figures = {f"{check}_{corner}_ns": values[check, corner, "derated"] for check in ("setup", "hold")
+               for corner in ("slow", "fast")}
+    figures.update({
         "setup_slack_ns": min(values["setup", corner, "derated"] for corner in ("slow", "fast")),
         "hold_slack_ns": min(values["hold", corner, "derated"] for corner in ("slow", "fast")),
         "derate_pct": derate_pct,
-    }
+    })
+    return figures
 
 
 def cell_subcircuits(text):

@@ -107,6 +107,8 @@ class Reports(unittest.TestCase):
         self.assertAlmostEqual(figures["setup_slack_ns"], 13.7524)
         self.assertAlmostEqual(figures["hold_slack_ns"], 0.1506)
         self.assertAlmostEqual(figures["derate_pct"], 5)
+        self.assertAlmostEqual(figures["setup_fast_ns"], 14.4285)
+        self.assertAlmostEqual(figures["hold_slow_ns"], 0.5091)
 
     def test_missing_or_garbled_timing_fails(self):
         for broken in (TIMING.replace("timing: hold fast derated 0.1506\n", ""),
