@@ -62,16 +62,18 @@ def timing(text):
         if not math.isfinite(values[check, corner, kind]):
             raise FlowError(f"unreadable {check} slack '{value}' at the {corner} corner")
     derate = re.findall(r"^timing: derate_pct (\S+)$", text, flags=re.MULTILINE)
+    output = re.findall(r"^timing: clock_to_sel slow derated (\S+)$", text, flags=re.MULTILINE)
     missing = [" ".join(key) for key in ((check, corner, kind) for check in ("setup", "hold")
                for corner in ("slow", "fast") for kind in ("derated", "plain")) if key not in values]
-    if missing or len(derate) != 1:
-        raise FlowError("the timing report lacks " + (", ".join(missing) or "the derate"))
+    if missing or len(derate) != 1 or len(output) != 1:
+        raise FlowError("the timing report lacks " + (", ".join(missing) or "the derate or the clock to sel"))
     try:
         derate_pct = float(derate[0])
+        clock_to_sel = float(output[0])
     except ValueError:
-        derate_pct = math.nan
-    if not math.isfinite(derate_pct):
-        raise FlowError(f"unreadable derate '{derate[0]}'")
+        derate_pct = clock_to_sel = math.nan
+    if not (math.isfinite(derate_pct) and math.isfinite(clock_to_sel) and clock_to_sel > 0):
+        raise FlowError(f"unreadable derate '{derate[0]}' or clock to sel '{output[0]}'")
 
     # The derate must have cost slack, or it was not applied.
     for check in ("setup", "hold"):
@@ -83,6 +85,7 @@ def timing(text):
         "setup_slack_ns": min(values["setup", corner, "derated"] for corner in ("slow", "fast")),
         "hold_slack_ns": min(values["hold", corner, "derated"] for corner in ("slow", "fast")),
         "derate_pct": derate_pct,
+        "clock_to_sel_ns": clock_to_sel,
     })
     return figures
 

@@ -37,6 +37,14 @@ foreach corner {slow fast} {
 }
 puts "timing: derate_pct $derate_pct"
 
+# clock to sel at the slow corner, against the co-simulation's 1 ns
+set arrival 0.0
+foreach path [find_timing_paths -path_delay max -corner slow -to [get_ports {sel[*]}] -group_path_count 10 \
+                -endpoint_path_count 1] {
+  set arrival [expr {max($arrival, [$path data_arrival_time])}]
+}
+puts "timing: clock_to_sel slow derated [format %.4f [expr {$arrival * 1e9}]]"
+
 # Remove the derate and time again, so the report shows that the derate was applied.
 unset_timing_derate
 foreach corner {slow fast} {

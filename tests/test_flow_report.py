@@ -23,6 +23,7 @@ timing: hold slow derated 0.5091
 timing: setup fast derated 14.4285
 timing: hold fast derated 0.1506
 timing: derate_pct 5
+timing: clock_to_sel slow derated 0.6942
 timing: setup slow plain 13.8177
 timing: hold slow plain 0.5412
 timing: setup fast plain 14.4560
@@ -109,12 +110,14 @@ class Reports(unittest.TestCase):
         self.assertAlmostEqual(figures["derate_pct"], 5)
         self.assertAlmostEqual(figures["setup_fast_ns"], 14.4285)
         self.assertAlmostEqual(figures["hold_slow_ns"], 0.5091)
+        self.assertAlmostEqual(figures["clock_to_sel_ns"], 0.6942)
 
     def test_missing_or_garbled_timing_fails(self):
         for broken in (TIMING.replace("timing: hold fast derated 0.1506\n", ""),
                        TIMING.replace("0.1506", "INF"),
                        TIMING.replace("0.1506", "0.15.06"),
                        TIMING.replace("timing: derate_pct 5\n", ""),
+                       TIMING.replace("0.6942", "0"),
                        ""):
             with self.assertRaises(flow.FlowError):
                 flow.timing(broken)
