@@ -10,4 +10,4 @@ The flow gives OpenROAD one thread for each core of the machine, and global plac
 
 ## Fix
 
-`flow/config.mk` sets NUM_CORES to 1 and turns off the timing- and routability-driven placement, and synthesis maps for area (ABC_AREA). The whole flow with its DRC and timing (`signoff sim signoff/ottava.toml flow --corner tt`) then took 57 CPU seconds of user time and 19 of system time. The slack figures come from the routed layout with its extracted parasitics.
+`flow/config.mk` sets NUM_CORES to 1 and turns off the timing- and routability-driven placement, and synthesis maps for area (ABC_AREA). The whole flow with its DRC and timing (`signoff sim signoff/ottava.toml flow --corner tt`) then took 57 CPU seconds of user time and 19 of system time, and 44 and 9 in a later run. The slack figures come from the routed layout with its extracted parasitics.
