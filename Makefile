@@ -51,7 +51,7 @@ review: rtl layout
 # each block's shortest bench at the crossed corners, then the loop at the two farthest from k = 1.5
 CROSSED := ss_cold_bcs ff_slow_hot_wcs ss_slow_hot sf fs
 CROSSED_BENCHES := ota ehmix quantizer reference comparator_offset comparator_dynamic integrator_wake wake
-crossed: setup rtl layout
+crossed: setup rtl layout flow
 	@mkdir -p $(BUILD)/crossed
 	@failed=""; \
 	for corner in $(CROSSED); do \

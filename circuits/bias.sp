@@ -24,6 +24,7 @@ XHB vdd_b pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8         ; this block, 100 uA
 XCMIX vdd_mix vss cap_cmim w=30u l=30u                  ; 1.3 pF, comparator edges
 XCOTA vdd_ota vss cap_cmim w=30u l=30u
 XCQNT vdd_qnt vss cap_cmim w=30u l=30u                  ; latch and clock edges
+XCDIG vdd_dig vss cap_cmim w=30u l=30u                  ; pointer clock edges, rail dip at ss_cold 157 mV without, 77 mV with
 XCB vdd_b vss cap_cmim w=20u l=20u
 
 * iref input, opened in power-down
