@@ -92,6 +92,5 @@ meas tran s2 when v(sel0)=$&half fall=1 from=95n
 meas tran d2 when v(xdac.xunit0.seld)=$&half fall=1 from=95n
 let driver_ns = ((d1 - s1) + (d2 - s2))/2*1e9
 echo "driver_ns = $&driver_ns"
-shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

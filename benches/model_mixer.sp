@@ -110,9 +110,16 @@ while k < 4
   meas tran obf when ob=0 fall=1 from=25n
   meas tran sbr when sb=0 rise=1 from=45n
   meas tran obr when ob=0 rise=1 from=45n
-  let mv = arf*1000
   if mode = 1
-    echo "i_mean_ua_$&mv = $&iua"
+    if k = 0
+      echo "i_mean_ua_0 = $&iua"
+    end
+    if k = 1
+      echo "i_mean_ua_62p5 = $&iua"
+    end
+    if k = 2
+      echo "i_mean_ua_125 = $&iua"
+    end
     if k = 0
       echo "cint_pf = $&cint"
       let da_rise = (oar - sar)*1e9
@@ -137,6 +144,5 @@ while k < 4
   destroy all
   let k = k + 1
 end
-shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -101,6 +101,5 @@ noise v(outp1, outn1) vdrivep dec 20 10 125k
 setplot noise2
 let ota_noise_uv = onoise_total/const.gain_1k*1e6
 echo "ota_noise_uv = $&ota_noise_uv"
-shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

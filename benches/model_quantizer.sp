@@ -139,6 +139,5 @@ end
 echo "clk_delay_ns = $&clk_delay_ns"
 echo "clk_high_ns = $&clk_high_ns"
 echo "decide_ns = $&decide_ns"
-shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

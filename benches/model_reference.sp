@@ -70,6 +70,5 @@ echo "dac_ua = $&dac_ua"
 echo "mix_ua = $&mix_ua"
 echo "qnt_ua = $&qnt_ua"
 echo "drift_pct = $&drift_pct"
-shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -164,7 +164,7 @@ module ottava_model;
     integer step;
     begin
       tau = -(rf_path(env) + noise) / (slope * lo_weight * lo_amp * omega);
-      for (step = 0; step < 4; step = step + 1) begin
+      for (step = 0; step < 2; step = step + 1) begin
         rf = env * $cos(2.0 * omega * tau);
         f = slope * lo_weight * lo_amp * $sin(omega * tau) + rf_path(rf) + noise;
         df = slope * lo_weight * lo_amp * omega * $cos(omega * tau)
@@ -267,7 +267,7 @@ module ottava_model;
   always @(posedge clk_b) begin
     if (rst_n) begin
       if (count_written >= settle)
-        $fdisplay(record_file, "%0d %.6e", {1'b0, q[0]} + {1'b0, q[1]} + {1'b0, q[2]}, x);
+        $fdisplay(record_file, "%0d", {1'b0, q[0]} + {1'b0, q[1]} + {1'b0, q[2]});
       count_written = count_written + 1;
       if (count_written >= settle + codes) begin
         $fclose(record_file);
