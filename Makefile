@@ -90,3 +90,8 @@ test: unit pending signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# real-number model at tt outside sign-off: block decks, figures and the error breakdown, no transistor loop
+.PHONY: model
+model: setup rtl
+	$(PYTHON) benches/model.py --no-loop --breakdown --folder $(BUILD)/model
