@@ -12,4 +12,6 @@ Two changes were tried. A stand-in for the mixer's bridges (a PMOS source of 32 
 
 ## Fix
 
-The deck runs the six patterns twice (980 ns) and the bench fits the second round, where the magnitudes still change by 0.4 % from first to last. The unit currents it reads at tt are 4.37 uA at a bias of 10.93 uA (the reference's settled DAC current at tt), a code step of 218 mV against 205.4 mV fitted in the transistor loop at the same corner. The remaining 6 % of step, and so of k, is the bench's and not the circuit's. The figures come from the schematic.
+The deck runs the six patterns twice (980 ns) and the bench fits the second round, where the magnitudes still change by 0.4 % from first to last. The figures come from the schematic, with the OTA extracted under `signoff sim signoff/ottava.toml model --corner tt -j 2 --out build/sim_model_tt`.
+
+The code step that follows from those units is not settled either. The model reads 218.0, 177.4 and 240.2 mV at tt, ss_cold and ff_hot, where the quantizer bench reads 204.6, 172.5 and 225.4 mV and the short transistor loop of the same model bench fits 205.4, 163.8 and 237.8 mV (with a fit residual of 4 to 7 mV over its 8 codes). A variant of the deck fed from the bias block itself, started from the reference's settled state, read larger units still (4.42 uA at tt, rising). The model's k is therefore up to 7 % above the quantizer bench's. The model's conversion gain takes the ratio of mixer to unit current, both read at the same bias, so it is not moved by this.
