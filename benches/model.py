@@ -29,7 +29,7 @@ TONE_BINS = (9, 11, 13, 17, 23, 29, 37, 47, 59, 73)
 LEVELS_DBFS = (-2.0, -4.0, -6.0)
 GAIN_TONE = 0.1
 GAIN_CODES = 4096
-# Summing network of the mixer: 61 ohm LO legs against 500 ohm RF legs.
+# Summing network of the mixer, 61 ohm LO legs against 500 ohm RF legs, and the LO source's amplitude
 LO_WEIGHT = 500.0 / 561.0
 RF_WEIGHT = 61.0 / 561.0
 LO_AMP = 0.5
@@ -112,7 +112,7 @@ def block_parameters(runner):
     if bias["drift_pct"] > 0.5:
         raise SystemExit(f"model: the reference has not settled, drift {bias['drift_pct']:.3g} %")
 
-    mixer_names = ["i_mean_ua_0", "i_mean_ua_62p5", "i_mean_ua_125", "cint_pf", "chopped_rise_a_ns",
+    mixer_names = ["i_mean_ua_0", "i_mean_ua_62p5", "i_mean_ua_125", "cint_pf", "lo_slope_v_ns", "chopped_rise_a_ns",
                    "chopped_fall_a_ns", "chopped_rise_b_ns", "chopped_fall_b_ns", "unchopped_rise_a_ns",
                    "unchopped_fall_a_ns", "unchopped_rise_b_ns", "unchopped_fall_b_ns"]
     dac_names = ["cint_pf", "driver_ns"] + [f"pattern_ua_{j}" for j in range(12)]
@@ -146,9 +146,15 @@ def derive(bias, results):
     ota = results["model_ota"]
     noise = results["model_noise"]
 
+    # The pins divide the LO and RF sources alike, so the weights keep their ratio and take the LO's
+    # measured slope at the summing node.
+    divider = mixer["lo_slope_v_ns"] / (LO_WEIGHT * LO_AMP * 2 * math.pi / PERIOD_NS)
+    if not 0.5 < divider < 1.05:
+        raise SystemExit(f"model: the LO slope at the summing node is {divider:.3g} of the source's")
+    lo_weight, rf_weight = LO_WEIGHT * divider, RF_WEIGHT * divider
     currents = [mixer["i_mean_ua_0"], mixer["i_mean_ua_62p5"], mixer["i_mean_ua_125"]]
-    i_mix, cubic, c1, c3 = mm.mixer_calibration(MIXER_AMPLITUDES, currents, mixer["i_mean_ua_0"], LO_WEIGHT,
-                                                RF_WEIGHT, LO_AMP)
+    i_mix, cubic, c1, c3 = mm.mixer_calibration(MIXER_AMPLITUDES, currents, mixer["i_mean_ua_0"], lo_weight,
+                                                rf_weight, LO_AMP)
     offset, units = mm.unit_currents(DAC_PATTERNS, [dac[f"pattern_ua_{j}"] for j in range(6, 12)])
     rise_a, fall_a = mm.comparator_timing(mixer["chopped_rise_a_ns"], mixer["chopped_fall_a_ns"],
                                           mixer["unchopped_rise_a_ns"], mixer["unchopped_fall_a_ns"], False)
@@ -169,8 +175,8 @@ def derive(bias, results):
         "decide": quantizer["decide_ns"],
         "dac_delay": POINTER_DELAY + dac["driver_ns"],
         "lo_amp": LO_AMP,
-        "lo_weight": LO_WEIGHT,
-        "rf_weight": RF_WEIGHT,
+        "lo_weight": lo_weight,
+        "rf_weight": rf_weight,
         "cubic": cubic,
         "rise_a": rise_a, "fall_a": fall_a, "post_a": post,
         "rise_b": rise_b, "fall_b": fall_b, "post_b": post,
@@ -187,7 +193,7 @@ def derive(bias, results):
         "bridge_noise": bridge,
         "ota_noise": ota["ota_noise_uv"] * 1e-6,
         # figures printed beside the parameters
-        "_c1": c1, "_c3": c3, "_mix_cubic_fs": -c3 / c1 * FULL_SCALE ** 2, "_dac_offset": offset,
+        "_pin_divider": divider, "_c1": c1, "_c3": c3, "_mix_cubic_fs": -c3 / c1 * FULL_SCALE ** 2, "_dac_offset": offset,
         "_step_mv": step_mv, "_spacing_mv": spacing_mv, "_k": step_mv / spacing_mv,
         "_bias_dac_ua": bias["dac_ua"], "_bias_mix_ua": bias["mix_ua"], "_bias_qnt_ua": bias["qnt_ua"],
     }
@@ -332,7 +338,9 @@ def transistor_loop(folder):
         command += ["--folder", str(run)]
         environment.pop("SIGNOFF_DIR")
     print("model: transistor loop, 100 mV in-phase tone, 4 + 8 cycles", flush=True)
-    return subprocess.Popen(command, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    # its own session, so that a failure here can stop it and the ngspice it runs
+    return subprocess.Popen(command, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            start_new_session=True)
 
 
 def loop_result(process):
@@ -353,17 +361,31 @@ def loop_result(process):
 
 
 def main():
+    started = {}
+    try:
+        bench(started)
+    finally:
+        process = started.get("loop")
+        if process is not None and process.poll() is None:
+            os.killpg(process.pid, 15)
+            process.wait()
+
+
+def bench(started):
+    """The whole bench; started holds the transistor loop's process while it runs."""
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder outside sign-off (default build/model)")
     parser.add_argument("--no-loop", action="store_true", help="leave out the transistor loop and its comparison")
     parser.add_argument("--breakdown", action="store_true",
                         help="after the figures, the worst-tone SNDR with each error source left out in turn")
     arguments = parser.parse_args()
-    started = time.time()
+    begun = time.time()
     folder, header, netlist = environment(arguments)
 
     # The transistor loop takes longest, so it runs beside the block decks, one ngspice each.
-    loop_process = None if arguments.no_loop else transistor_loop(folder)
+    loop_process = None
+    if not arguments.no_loop:
+        loop_process = started["loop"] = transistor_loop(folder)
     runner = Runner(folder, header, netlist, loop_process)
     parameters = block_parameters(runner)
     for key, value in parameters.items():
@@ -394,7 +416,7 @@ def main():
     print(f"model: Icarus took {model.cpu:.0f} CPU seconds, ngspice {cpu:.0f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model: every process together {children.ru_utime + children.ru_stime:.0f} CPU seconds, "
-          f"{time.time() - started:.0f} s of wall time")
+          f"{time.time() - begun:.0f} s of wall time")
     print(f"cpu_s = {cpu:.1f}")
 
 

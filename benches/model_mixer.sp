@@ -122,6 +122,16 @@ while k < 4
     end
     if k = 0
       echo "cint_pf = $&cint"
+
+      * slope of A's summing node through its rising crossing, which sets how far noise moves it
+      let ta = sar - 0.5n
+      let tb = sar + 0.5n
+      let sa1 = 1e9
+      let sa2 = 1e9
+      meas tran sa1 find sa at=$&ta
+      meas tran sa2 find sa at=$&tb
+      let lo_slope_v_ns = sa2 - sa1
+      echo "lo_slope_v_ns = $&lo_slope_v_ns"
       let da_rise = (oar - sar)*1e9
       let da_fall = (oaf - saf)*1e9
       let db_rise = (obr - sbr)*1e9
