@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block decks at the corner, the real-number model, and a short transistor loop"""
+"""Model bench"""
 
 import argparse
 import math
@@ -180,6 +180,7 @@ def derive(bias, results):
         "cubic": cubic,
         "rise_a": rise_a, "fall_a": fall_a, "post_a": post,
         "rise_b": rise_b, "fall_b": fall_b, "post_b": post,
+        "chop": 1,
         "i_mix": i_mix,
         "unit0": units[0], "unit1": units[1], "unit2": units[2],
         "c_diff": c_diff,
@@ -404,6 +405,7 @@ def bench(started):
     for level, value in worsts.items():
         print(f"sndr_db_{-level:g}dbfs = {value:.2f}")
     print(f"sndr_db = {sndr:.2f}")
+    print("model: sndr_db is judged against 55 dB and, as the stretch row, against 60 dB")
     cpu = runner.cpu
     if loop_process is not None:
         loop_figures, loop_cpu = loop_result(loop_process)

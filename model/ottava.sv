@@ -22,7 +22,6 @@ module ottava_model;
   // comparators A (RF plus LO) and B (RF minus LO)
   real rise_a = 1.0, fall_a = 1.0, post_a = 0.0;
   real rise_b = 1.0, fall_b = 1.0, post_b = 0.0;
-  real hold = 3.0;
   integer chop = 1;
 
   // mixer bridges, DAC units and integrator
@@ -80,54 +79,54 @@ module ottava_model;
     .sel   (sel)
   );
 
-  // read the parameters
+  // stop on a parameter that was not given
+  task missing(input reg [255:0] name);
+    $fatal(1, "model: no +%0s=VALUE given", name);
+  endtask
+
+  // read the parameters, every one of which must be given
   initial begin
-    void'($value$plusargs("period=%f", period));
-    void'($value$plusargs("clk_delay=%f", clk_delay));
-    void'($value$plusargs("clk_high=%f", clk_high));
-    void'($value$plusargs("decide=%f", decide));
-    void'($value$plusargs("dac_delay=%f", dac_delay));
-    void'($value$plusargs("lo_amp=%f", lo_amp));
-    void'($value$plusargs("lo_weight=%f", lo_weight));
-    void'($value$plusargs("rf_weight=%f", rf_weight));
-    void'($value$plusargs("cubic=%f", cubic));
-    void'($value$plusargs("rise_a=%f", rise_a));
-    void'($value$plusargs("fall_a=%f", fall_a));
-    void'($value$plusargs("post_a=%f", post_a));
-    void'($value$plusargs("rise_b=%f", rise_b));
-    void'($value$plusargs("fall_b=%f", fall_b));
-    void'($value$plusargs("post_b=%f", post_b));
-    void'($value$plusargs("hold=%f", hold));
-    void'($value$plusargs("chop=%d", chop));
-    void'($value$plusargs("i_mix=%f", i_mix));
-    void'($value$plusargs("unit0=%f", unit0));
-    void'($value$plusargs("unit1=%f", unit1));
-    void'($value$plusargs("unit2=%f", unit2));
-    void'($value$plusargs("c_diff=%f", c_diff));
-    void'($value$plusargs("ota_gain=%f", ota_gain));
-    void'($value$plusargs("cvg_ratio=%f", cvg_ratio));
-    void'($value$plusargs("thr0=%f", thr0));
-    void'($value$plusargs("thr1=%f", thr1));
-    void'($value$plusargs("thr2=%f", thr2));
-    void'($value$plusargs("band_hz=%f", band_hz));
-    void'($value$plusargs("cmp_noise=%f", cmp_noise));
-    void'($value$plusargs("bridge_noise=%f", bridge_noise));
-    void'($value$plusargs("ota_noise=%f", ota_noise));
-    void'($value$plusargs("amplitude=%f", amplitude));
-    void'($value$plusargs("tone_hz=%f", tone_hz));
-    void'($value$plusargs("tone_phase=%f", tone_phase));
-    void'($value$plusargs("codes=%d", codes));
-    void'($value$plusargs("settle=%d", settle));
-    void'($value$plusargs("seed=%d", seed));
-    if (!$value$plusargs("record=%s", record)) begin
-      $fatal(1, "model: no +record=FILE given");
-    end
+    if (!$value$plusargs("period=%f", period)) missing("period");
+    if (!$value$plusargs("clk_delay=%f", clk_delay)) missing("clk_delay");
+    if (!$value$plusargs("clk_high=%f", clk_high)) missing("clk_high");
+    if (!$value$plusargs("decide=%f", decide)) missing("decide");
+    if (!$value$plusargs("dac_delay=%f", dac_delay)) missing("dac_delay");
+    if (!$value$plusargs("lo_amp=%f", lo_amp)) missing("lo_amp");
+    if (!$value$plusargs("lo_weight=%f", lo_weight)) missing("lo_weight");
+    if (!$value$plusargs("rf_weight=%f", rf_weight)) missing("rf_weight");
+    if (!$value$plusargs("cubic=%f", cubic)) missing("cubic");
+    if (!$value$plusargs("rise_a=%f", rise_a)) missing("rise_a");
+    if (!$value$plusargs("fall_a=%f", fall_a)) missing("fall_a");
+    if (!$value$plusargs("post_a=%f", post_a)) missing("post_a");
+    if (!$value$plusargs("rise_b=%f", rise_b)) missing("rise_b");
+    if (!$value$plusargs("fall_b=%f", fall_b)) missing("fall_b");
+    if (!$value$plusargs("post_b=%f", post_b)) missing("post_b");
+    if (!$value$plusargs("chop=%d", chop)) missing("chop");
+    if (!$value$plusargs("i_mix=%f", i_mix)) missing("i_mix");
+    if (!$value$plusargs("unit0=%f", unit0)) missing("unit0");
+    if (!$value$plusargs("unit1=%f", unit1)) missing("unit1");
+    if (!$value$plusargs("unit2=%f", unit2)) missing("unit2");
+    if (!$value$plusargs("c_diff=%f", c_diff)) missing("c_diff");
+    if (!$value$plusargs("ota_gain=%f", ota_gain)) missing("ota_gain");
+    if (!$value$plusargs("cvg_ratio=%f", cvg_ratio)) missing("cvg_ratio");
+    if (!$value$plusargs("thr0=%f", thr0)) missing("thr0");
+    if (!$value$plusargs("thr1=%f", thr1)) missing("thr1");
+    if (!$value$plusargs("thr2=%f", thr2)) missing("thr2");
+    if (!$value$plusargs("band_hz=%f", band_hz)) missing("band_hz");
+    if (!$value$plusargs("cmp_noise=%f", cmp_noise)) missing("cmp_noise");
+    if (!$value$plusargs("bridge_noise=%f", bridge_noise)) missing("bridge_noise");
+    if (!$value$plusargs("ota_noise=%f", ota_noise)) missing("ota_noise");
+    if (!$value$plusargs("amplitude=%f", amplitude)) missing("amplitude");
+    if (!$value$plusargs("tone_hz=%f", tone_hz)) missing("tone_hz");
+    if (!$value$plusargs("tone_phase=%f", tone_phase)) missing("tone_phase");
+    if (!$value$plusargs("codes=%d", codes)) missing("codes");
+    if (!$value$plusargs("settle=%d", settle)) missing("settle");
+    if (!$value$plusargs("seed=%d", seed)) missing("seed");
+    if (!$value$plusargs("record=%s", record)) missing("record");
     record_file = $fopen(record, "w");
     if (record_file == 0) begin
       $fatal(1, "model: cannot open the record file");
     end
-    if (rise_a > hold || fall_a > hold || rise_b > hold || fall_b > hold)
-      $display("model: warning: a comparator delay exceeds the hold window, the chop glitch is not modelled");
 
     // Each noise source draws from its own seeded sequence.
     rng_cmp = seed * 3 + 1;
@@ -177,7 +176,8 @@ module ottava_model;
 
   // Delay from a crossing to the comparator's crossed output. The input chopper inverts the
   // comparator when crossed is set; the internal edge is the rising one when the chopped input
-  // rises, and the output crossing undoes the inversion ahead of the hold latch and drivers.
+  // rises, and the output crossing undoes the inversion ahead of the hold latch and drivers. The
+  // hold latch masks the swap at each clk edge, because every delay is shorter than its window.
   function real edge_delay(input integer input_rising, input integer crossed, input real rise,
                            input real fall, input real post);
     begin

@@ -198,16 +198,25 @@ class RealNumberModel(unittest.TestCase):
     def tearDownClass(cls):
         shutil.rmtree(cls.folder)
 
-    def run_model(self, *arguments):
+    DESIGN = {"period": 40, "clk_delay": 5, "clk_high": 20, "decide": 1, "dac_delay": 1, "lo_amp": 0.5,
+              "lo_weight": 0.891, "rf_weight": 0.109, "cubic": 0, "rise_a": 1, "fall_a": 1.2, "post_a": 0,
+              "rise_b": 1, "fall_b": 1.2, "post_b": 0, "chop": 1, "i_mix": 314, "unit0": 4, "unit1": 4,
+              "unit2": 4, "c_diff": 1.6, "ota_gain": 1000, "cvg_ratio": 0.625, "thr0": -0.133, "thr1": 0,
+              "thr2": 0.133, "band_hz": 125e3, "cmp_noise": 0, "bridge_noise": 0, "ota_noise": 0,
+              "amplitude": 0, "tone_hz": 0, "tone_phase": 0, "codes": 2000, "settle": 200, "seed": 1}
+
+    def run_model(self, leave_out=None, **changes):
         record = os.path.join(self.folder, "record.txt")
         if os.path.exists(record):
             os.remove(record)
-        result = subprocess.run(["vvp", "-n", self.binary, f"+record={record}"] + list(arguments),
+        values = dict(self.DESIGN, **changes)
+        arguments = [f"+{key}={value}" for key, value in values.items() if key != leave_out]
+        result = subprocess.run(["vvp", "-n", self.binary, f"+record={record}"] + arguments,
                                 capture_output=True, text=True)
         return result, record
 
     def mean(self, amplitude):
-        result, record = self.run_model("+codes=2000", "+settle=200", f"+amplitude={amplitude}")
+        result, record = self.run_model(amplitude=amplitude)
         self.assertEqual(result.returncode, 0)
         codes = np.loadtxt(record)
         self.assertEqual(codes.size, 2000)
@@ -220,10 +229,26 @@ class RealNumberModel(unittest.TestCase):
         self.assertAlmostEqual(self.mean(-0.1), -expected, delta=0.01)
         self.assertAlmostEqual(self.mean(0.05) * 2, expected, delta=0.02)
 
-    def test_missing_record_fails(self):
+    def test_missing_record_or_parameter_fails(self):
+        print("model: a missing record or parameter stops the run")
         result = subprocess.run(["vvp", "-n", self.binary, "+codes=10"], capture_output=True, text=True)
-        self.assertIn("record", (result.stdout + result.stderr).lower())
-        self.assertRegex((result.stdout + result.stderr).lower(), "fatal|error")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertRegex((result.stdout + result.stderr).lower(), "fatal")
+        result, record = self.run_model(leave_out="cmp_noise")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("cmp_noise", result.stdout + result.stderr)
+        self.assertFalse(os.path.exists(record) and os.path.getsize(record) > 0)
+
+    def test_chop_removes_the_rise_and_fall_asymmetry(self):
+        print("model: 0.2 ns of rise and fall asymmetry in comparator A moves the mean only without the chop")
+        means = []
+        for chop in (1, 0):
+            result, record = self.run_model(chop=chop, fall_a=1.2, fall_b=1.0)
+            self.assertEqual(result.returncode, 0)
+            means.append(float(np.mean(mm.codes_fs(np.loadtxt(record)))))
+        self.assertAlmostEqual(means[0], 0.0, delta=0.002)
+        # A's high time grows by 0.2 ns: 314 uA x 2 x 0.2 ns / 40 ns against 12 uA
+        self.assertAlmostEqual(means[1], 314 * 2 * 0.2 / 40 / 12, delta=0.01)
 
 
 if __name__ == "__main__":
