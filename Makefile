@@ -110,3 +110,8 @@ flow: $(BUILD)/flow/dwa_pointer_cells.sp
 $(BUILD)/flow/dwa_pointer_cells.sp: rtl/dwa_pointer.sv flow/run.py flow/config.mk flow/constraint.sdc flow/pdn.tcl flow/make_tracks.tcl flow/timing.tcl
 	rm -rf $(BUILD)/flow
 	$(PYTHON) flow/run.py --work $(BUILD)/flow --netlist $@
+
+# real-number model at tt outside sign-off: block decks, figures and the error breakdown, no transistor loop
+.PHONY: model
+model: setup rtl
+	$(PYTHON) benches/model.py --no-loop --breakdown --folder $(BUILD)/model
