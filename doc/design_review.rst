@@ -293,6 +293,67 @@ Faults found while closing the corners
        in ``doc/failures/ehmix-bridge-coupling.md``; a cascoded source is the next step.
      - ``loop`` bench (``compression``), ``ehmix`` bench (``mix_cubic``).
 
+Faults found while building the model, the logic and its flow
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The model, with the block figures of each corner, reads 48.8, 51.2 and 47.5 dB of SNDR at
+       tt, ss_cold and ff_hot against 55. Quantization and the limiters alone give 60.1 dB. The
+       comparator noise at the summing node is 227 uV against the 70 uV budgeted, the H-bridge
+       sources give -57 dBFS in band against -69.3, and the mixer's cubic term is 0.0136 against
+       0.005.
+     - serious
+     - Not fixed. The mixer needs a quieter comparator front end and bridge sources, and less
+       compression (``doc/failures/model-sndr-noise.md``). The row stays on the pending list.
+     - ``model`` bench (``sndr_db``) at every corner.
+   * - M2
+     - The model's own DAC deck, with the integrator and no mixer, reads a code step 2 to 7 %
+       above the quantizer bench's, because the input common-mode loop drives only the three DAC
+       sinks there and settles about fifty times slower than in the macro.
+     - minor
+     - The deck runs its select patterns twice and the bench fits the second round. The
+       conversion gain takes the ratio of mixer to unit current, which this does not move
+       (``doc/failures/model-dac-settling.md``).
+     - ``model`` bench (``gain_error_pct``).
+   * - L1
+     - The pointer's supply vdd_dig had no decoupling. In a run of the routed cells switching at
+       25 MHz behind a copy of their header, the rail dipped 157 mV at ss_cold at each clock edge.
+     - moderate
+     - 1.35 pF of cap_cmim on vdd_dig, with which the same run dipped 77 mV.
+     - A scratch run of the routed cells on the header (not in CI); ``wake`` deck for the
+       power-down current.
+   * - L2
+     - The stock power grid of the flow stopped on a core of 48 um, narrower than one pitch of its
+       TopMetal1 straps (PDN-0185).
+     - minor
+     - ``flow/pdn.tcl`` places the straps at a 20 um pitch
+       (``doc/failures/pointer-flow-power-grid.md``).
+     - ``flow`` bench (``violations``).
+   * - L3
+     - The block's DRC reported 14 density items over its whole 84 um outline, which no block of
+       that size can meet alone.
+     - minor
+     - The flow bench runs the deck without its density rules, which hold for the assembled chip
+       and its fill (``doc/failures/pointer-flow-density.md``). Density is not checked on the
+       pointer.
+     - ``flow`` bench.
+   * - L4
+     - The routed pointer's 406 transistors carried through the whole wake deck nearly doubled its
+       CPU time at ff_hot, for one power-down figure.
+     - minor
+     - The wake deck measures power-down with the cells in a second run of power-down alone
+       (``doc/failures/wake-pointer-cells.md``).
+     - ``wake`` deck (``pd_current_ua``, ``pointer_pd_na``).
+
 Figures of the first cut
 ------------------------
 
