@@ -11,7 +11,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|inf)$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)$")
 # where each bench's figures come from
 SOURCE = {"model": "model", "logic": "RTL", "flow": "layout of the pointer", "comparator_offset": "schematic",
           "comparator_dynamic": "schematic", "ota": "extracted"}
@@ -132,7 +132,15 @@ def table(run):
             name += " (stretch)"
         if cells:
             gap = margin(row, cells.values())
-            verdict = f"{100 * gap:.0f} %" if gap >= 0 else "**unmet**"
+            zero = row.get("min", row.get("max")) == 0 and not ("min" in row and "max" in row)
+            if gap < 0:
+                verdict = "**unmet**"
+            elif gap == 0:
+                verdict = "met"
+            elif zero:
+                verdict = f"{gap:.4g}{' ' + row['unit'] if 'unit' in row else ''}"
+            else:
+                verdict = f"{100 * gap:.0f} %"
         else:
             verdict = "not run"
         source = SOURCE.get(bench, "schematic, OTA extracted")
