@@ -11,6 +11,8 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
+RATE = 25e6
+BAND = 125e3
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)$")
 # where each bench's figures come from
 SOURCE = {"model": "model", "logic": "RTL", "flow": "layout of the pointer", "comparator_offset": "schematic",
@@ -226,6 +228,26 @@ def plots(run, folder):
     unit.grid(True)
     figure.tight_layout()
     figure.savefig(folder / "wake.png", dpi=80)
+
+    # model output spectrum at -2 dBFS, one in-band tone at tt
+    path = run / "spec" / "model" / "tt" / "model" / "level2_bin23.txt"
+    if not path.is_file():
+        raise DatasheetError(f"no {path}")
+    codes = np.loadtxt(path)
+    if codes.ndim != 1 or codes.size < 1024 or np.any((codes < 0) | (codes > 3)):
+        raise DatasheetError(f"{path} holds no code record")
+    values = (2 * codes - 3) / 3
+    spectrum = np.abs(np.fft.rfft(values * np.hanning(values.size))) / (values.size / 4)
+    frequency = np.arange(spectrum.size) * RATE / values.size
+    figure, axis = plt.subplots(figsize=(5, 3.6))
+    axis.semilogx(frequency[1:], 20 * np.log10(spectrum[1:] + 1e-12), linewidth=0.6)
+    axis.axvline(BAND, color="k", linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dBFS")
+    axis.set_ylim(-140, 10)
+    axis.grid(True)
+    figure.tight_layout()
+    figure.savefig(folder / "spectrum.png", dpi=80)
 
 
 def main():

@@ -131,7 +131,8 @@ are DC-coupled, so a differential DC at the RF port reads as offset.
 | quantizer | `circuits/quantizer.sp`, `circuits/strongarm.sp` | three StrongARM latches with SR latches, rsil threshold ladder fed from the DAC's reference, LO squarer, current-starved sampling delay, clock drivers |
 | dac | `circuits/dac.sp` | three H-bridge units with their switch drivers |
 | bias | `circuits/bias.sp`, `circuits/bias_rsil.sp` | switched-capacitor reference for the DAC and mixer currents, 10 uA mirrors from iref, vcm and vicm dividers, PMOS headers that cut each block's supply in power-down; `bias_rsil.sp` is the rsil variant for operating-point benches |
-| dwa_pointer | `rtl/dwa_pointer.sv` | data-weighted-averaging pointer, co-simulated in the benches through `benches/dwa_pointer_cosim.sp` |
+| dwa_pointer | `rtl/dwa_pointer.sv` | data-weighted-averaging pointer, co-simulated in the benches through `benches/dwa_pointer_cosim.sp`; the wake deck measures its power-down leakage with its routed netlist as the kit's standard cells (`make flow`) |
+| model | `model/ottava.sv` | real-number model of the loop, with the pointer's RTL inside, for the SNDR |
 | top | `circuits/ottava.sp` | the blocks above and the clk_out driver |
 
 I_u and I_mix are bridge currents: a unit pushes its current into one virtual ground and pulls
@@ -177,6 +178,9 @@ loop` simulates the OTA's schematic.
 | reference_start | `benches/reference_start.sp` | settled reference state, with which every loop deck starts |
 | hbridge_noise | `benches/hbridge_noise.sp` | .noise of the mixer H-bridges, integrated over 125 kHz |
 | integrator_wake | `benches/integrator_wake.sp` | integrator alone from power-down release |
+| model | `benches/model.py`, `model/ottava.sv` | block decks at the corner (bias currents, mixer transfer and cubic term, quantizer thresholds, DAC units, OTA gain, comparator and H-bridge noise), the real-number model in Icarus at -2, -4 and -6 dBFS with ten in-band tones each, and the macro at 100 mV for 4 + 8 cycles to compare conversion gains |
+| logic | `tests/logic/run.py` | self-checking pointer testbench against its own reference model, and the reset test, in Icarus |
+| flow | `flow/run.py` | the pointer through the stock OpenROAD flow on ihp-sg13g2, routed, DRC without density rules, timed at the slow and fast corners with a 5 % derate |
 
 The loop benches write one deck for each tone, because the co-simulated pointer can't be restarted
 inside one ngspice session. A deck that stops on "timestep too small" is run again at a 4 %

@@ -90,12 +90,44 @@ corners.
 The output common mode and the current of one DAC unit after pd falls at time zero, at the three
 corners. The dotted line marks 400 ns.
 
+![Model output spectrum](spectrum.png)
+
+The spectrum of 16,384 codes of the real-number model at tt, with a 35 kHz tone at -2 dBFS, DAC
+unit mismatch and the noise estimate (Hann window). The dotted line marks 125 kHz. The in-band
+floor is flat, so noise, not quantization, sets the SNDR.
+
 ![OTA layout](ota_layout.png)
 
 The OTA as drawn by `layout/ota.py`.
 
-`benches/datasheet.py plots` generates the first three curves from the records of one sign-off
+`benches/datasheet.py plots` generates the first four curves from the records of one sign-off
 run (`make datasheet` after `make test`), and `layout/picture.py` the layout (`make picture`).
+
+## SNDR and noise
+
+The SNDR comes from the real-number model (`model/ottava.sv`), which the model bench runs at each
+corner with parameters taken from block decks at the same corner: the two limiters with the
+measured summing weights, each comparator's delay and asymmetry and the chop, the mixer's measured
+transfer and cubic term, the integrator with the OTA's gain, the three measured thresholds, the
+code step and the DAC delay, three DAC units with 2 % sigma of mismatch from fixed seeds, and the
+pointer's RTL. ngspice's devices are silent in a transient, so the noise is an estimate: the
+comparators' and the H-bridges' noise from .noise at their operating points, integrated over the
+band and injected into the model as white noise of the same in-band power. The model's conversion
+gain at 100 mV is compared with a short transistor run of the whole macro at each corner (row
+model_agreement).
+
+The model reads about 49 dB at tt, where 55 dB is required. Quantization and the limiters alone
+give 60 dB. The comparators' noise at the summing node, the H-bridge sources' noise and the
+mixer's cubic term each take about as much again, so the mixer must be made quieter and more
+linear before the SNDR row can be met.
+
+## Pointer logic
+
+The pointer is synthesised, placed and routed by the stock OpenROAD flow on ihp-sg13g2
+(`flow/run.py`), with no routing or DRC violation and with positive setup and hold slack at the
+slow and fast corners under a 5 % derate. The DRC of the block leaves out the density rules,
+which hold for the assembled chip and its fill. Its routed netlist, as the kit's standard cells,
+sits behind the logic header in the power-down figure.
 
 ## Limitations
 
