@@ -84,8 +84,8 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the
 pending list.
 
-From a fresh clone beside the kit (ngspice 45, Icarus Verilog, KLayout, Magic, netgen and the IHP
-SG13G2 PDK under `$PDK_ROOT`), the typical loop with a 100 mV in-phase tone prints the mean of its
+From a fresh clone beside the kit (ngspice 45, Icarus Verilog, KLayout, Magic, netgen,
+OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2 PDK under `$PDK_ROOT`), the typical loop with a 100 mV in-phase tone prints the mean of its
 codes and writes a plot to `build/loop_tt.png`:
 
     make loop
@@ -97,14 +97,18 @@ configuration in `signoff/`) run with:
 
 Both targets first run `make setup`, which checks numpy, scipy and matplotlib and installs the
 ones that are missing from PyPI. `make loop` simulates the OTA's schematic; `make test` draws and
-extracts the OTA first (`make layout`). `.ci/run` installs `make`, `procps` and `patch` where the
+extracts the OTA first (`make layout`) and runs the pointer through the flow (`make flow`), whose
+routed netlist the wake deck includes. `.ci/run` installs `make`, `procps` and `patch` where the
 machine lacks them, calls `make test`, and prints the CPU seconds of each bench and of the whole
 run, which must stay under 12,000.
 
 Longer runs are make targets outside CI: `make crossed` runs each block's shortest bench at the
 crossed corners, the loop at the two crossed corners farthest from k = 1.5, and the leak with its
 leak in phase with the LO, and writes `doc/crossed_corners_table.md`. `make review` runs the benches
-that no row judges (H-bridge noise, integrator wake-up) at the three corners.
+that no row judges (H-bridge noise, integrator wake-up) at the three corners. `make model` runs the
+model at tt outside sign-off and prints how much each error source costs of the SNDR, `make logic`
+runs the pointer's testbench and reset test, and `make datasheet` writes the datasheet's table and
+curves from the last `make test`.
 
 ## Macro pins
 
