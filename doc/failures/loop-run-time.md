@@ -35,3 +35,7 @@ A window of 2 + 6 cycles in place of 4 + 8 cut an offset sample from about 105 t
 ## Looser truncation with the present design
 
 On a 7.5-cycle copy of the typical 0 mV deck (schematic OTA, `rusage all`), the Newton iterations and analysis time were 14,535 and 55.7 s at gear with xtrtol 3, 13,578 and 53.1 s with a step limit of 1 ns, 12,733 and 49.2 s at xtrtol 5, 11,326 and 46.3 s at xtrtol 7, and 7,475 and 36.6 s with trapezoidal integration at xtrtol 7. itl4 at 5 or 30 changed nothing. The two cheapest settings were then run on the whole typical loop bench with the extracted OTA (`signoff sim` of a scratch configuration under `build/`, `--method trap --xtrtol 5` and `--method trap --xtrtol 7`). Every tone stopped on a time step too small within its first 3 us, at 58 to 176 CPU seconds, each time where clk rises. A stopped deck, written whole, showed clk jumping from 0.04 to 0.43 V in one 0.24 ns step and the bridge drivers' series nodes (gpa1m, gpb2m) sitting 0.18 V above vdd on coupling. With 3 fF in place of 1 fF on those eight series nodes, that deck and a gear deck at xtrtol 7 that had stopped at 1.235 us both ran through, but the whole typical bench at gear and xtrtol 7 then stopped three times in its 50 mV tone (at 115, 515 and 795 ns, again where clk rises) and failed. Neither setting was taken, and the 3 fF was withdrawn. The time step across the clk edge, not one node, is what fails, so the per-cycle cost stays about 8 CPU seconds.
+
+## CPU budget with the model, logic and flow
+
+`.ci/run` on a clean clone of commit 389979e, the design without the model, logic and flow benches, took 12,981 CPU seconds while two other workers' simulations shared the 8 cores (load about 14); its typical tones of 32 + 128 cycles took 1,190 to 1,270 CPU seconds. The clean-clone run of commit c63c45c, with the model, logic and flow benches and their faults added, took 10,409 CPU seconds with one other worker on the machine (load about 12): the loop benches 5,534, with tones of 835 to 898 CPU seconds (5.2 to 5.6 a cycle), the offset bench 1,616, the wake decks 743, the model bench 512 and the quantizer bench 340. The circuits of the loop decks were the same in both runs, so the CPU time of a deck moves by about a quarter with the load on the machine, and the budget is met only in the quieter run.
