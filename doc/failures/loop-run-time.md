@@ -38,4 +38,4 @@ On a 7.5-cycle copy of the typical 0 mV deck (schematic OTA, `rusage all`), the 
 
 ## CPU budget with the model, logic and flow
 
-`.ci/run` on a clean clone of commit 389979e, the design without the model, logic and flow benches, took 12,981 CPU seconds while two other workers' simulations shared the 8 cores (load about 14); its typical tones of 32 + 128 cycles took 1,190 to 1,270 CPU seconds. The clean-clone run of commit c63c45c, with the model, logic and flow benches and their faults added, took 10,409 CPU seconds with one other worker on the machine (load about 12): the loop benches 5,534, with tones of 835 to 898 CPU seconds (5.2 to 5.6 a cycle), the offset bench 1,616, the wake decks 743, the model bench 512 and the quantizer bench 340. The loop decks of the two runs differ only by a capacitor on the pointer's supply, which no device of those decks loads, so the CPU time of a deck moves by about a quarter with the load on the machine, and the budget is met only in the quieter run.
+`.ci/run` on a clean clone of commit 389979e, the design without the model, logic and flow benches, took 12,981 CPU seconds while other simulations shared the 8 cores (load about 14); its typical tones of 32 + 128 cycles took 1,190 to 1,270 CPU seconds. The clean-clone run of commit c63c45c, with the model, logic and flow benches and their faults added, took 10,409 CPU seconds with fewer other simulations on the machine (load about 12): the loop benches 5,534, with tones of 835 to 898 CPU seconds (5.2 to 5.6 a cycle), the offset bench 1,616, the wake decks 743, the model bench 512 and the quantizer bench 340. The loop decks of the two runs differ only by a capacitor on the pointer's supply, which no device of those decks loads, so the CPU time of a deck moves by about a quarter with the load on the machine, and the budget is met only in the quieter run.
