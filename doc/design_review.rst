@@ -403,3 +403,27 @@ schematics; the comparator figures come from the comparator's schematic.
 - C7: CI run, ``repeated_decks`` 1 over all loop benches (the typical 100 mV deck, stopped at 6.475 us of 6.5 us).
 - N4: CI run, ``wake_common_mode`` 1.73 mV at ss_cold (30.0 in the previous CI run),
   ``reference_wake`` 0.053 % at most.
+
+Figures of the model, the logic and its flow
+--------------------------------------------
+
+"Final run" below is ``.ci/run`` on a clean clone of commit c63c45c on 2026-12-21 (8 cores),
+with the model, logic and flow benches and their faults; its verdicts were SIGNOFF PASS for the
+OTA and SIGNOFF OPEN for the macro, with every failure on the pending list. Every figure of the
+earlier sections that this run also made moved by less than its last digit or within the spread
+listed here: offset 1.96 mV sigma, compression 0.0463, 0.0240 and 0.0582, code_jumps 10, 2 and
+28, lo_leak -0.0022 to 0.0008.
+
+- M1: final run, ``model`` bench: sndr_db 48.84, 51.49 and 47.46 dB (tt, ss_cold, ff_hot), unmet
+  and pending; at tt the block decks gave 227 uV of comparator noise at the summing node, 12.7 nA
+  of H-bridge noise in band and a mixer cubic term of 0.0136.
+- M2: final run, ``model`` bench: gain_error_pct 1.17, 5.90 and 3.16 %.
+- L1: final run, ``wake`` deck at ff_hot with the routed pointer in power-down: pd_current_ua
+  0.602 (0.598 in the run before the pointer's cells were added).
+- L2 and L3: final run, ``flow`` bench: no routing, antenna or DRC violation; setup slack 13.75 ns
+  (slow) and 14.43 ns (fast), hold slack 0.51 ns (slow) and 0.15 ns (fast), 5 % derate.
+- ``logic`` bench: no failed check and no unknown output after reset. The three planted faults
+  (the OTA's nulling resistor, the pointer's wrap and the quantizer's ladder width) were each
+  caught by their row.
+- C5 and P1: final run, 10,409 CPU seconds for the whole run against 12,000. The run before it,
+  without the model, logic and flow, took 12,981 with more simulations sharing the machine.
