@@ -409,10 +409,10 @@ Figures of the model, the logic and its flow
 
 "Final run" below is ``.ci/run`` on a clean clone of commit c63c45c on 2026-12-21 (8 cores),
 with the model, logic and flow benches and their faults; its verdicts were SIGNOFF PASS for the
-OTA and SIGNOFF OPEN for the macro, with every failure on the pending list. Every figure of the
-earlier sections that this run also made moved by less than its last digit or within the spread
-listed here: offset 1.96 mV sigma, compression 0.0463, 0.0240 and 0.0582, code_jumps 10, 2 and
-28, lo_leak -0.0022 to 0.0008.
+OTA and SIGNOFF OPEN for the macro, with every failure on the pending list. The figures of the
+sections above come from earlier runs; this run's figure for every row is in the README and the
+datasheet (for example offset 1.96 mV sigma, compression 0.0463, 0.0240 and 0.0582, code_jumps
+10, 2 and 28).
 
 - M1: final run, ``model`` bench: sndr_db 48.84, 51.49 and 47.46 dB (tt, ss_cold, ff_hot), unmet
   and pending; at tt the block decks gave 227 uV of comparator noise at the summing node, 12.7 nA
