@@ -424,6 +424,8 @@ datasheet (for example offset 1.96 mV sigma, compression 0.0463, 0.0240 and 0.05
   (slow) and 14.43 ns (fast), hold slack 0.51 ns (slow) and 0.15 ns (fast), 5 % derate.
 - ``logic`` bench: no failed check and no unknown output after reset. The three planted faults
   (the OTA's nulling resistor, the pointer's wrap and the quantizer's ladder width) were each
-  caught by their row.
+  caught by their row in the final run. The ladder fault also moves the model: applied to a copy
+  and run through the ``model`` bench at tt, it gave the model a k of 3.03 against 1.57 and an
+  sndr_db of 47.59 against 48.84; the quantizer bench read k_ratio 2.835 there.
 - C5 and P1: final run, 10,409 CPU seconds for the whole run against 12,000. The run before it,
   without the model, logic and flow, took 12,981 with more simulations sharing the machine.
