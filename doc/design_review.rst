@@ -258,9 +258,11 @@ Faults found while closing the corners
        range, and the virtual grounds sit 290 mV above vicm with no drain voltage left for the
        PMOS switches.
      - serious
-     - Not fixed. A higher-gain input common-mode loop met the range and the accuracy but slowed
-       the wake-up at tt, so it was withdrawn (``doc/failures/ota-input-cm-range.md``,
-       ``loop-slow-hot.md``).
+     - Not fixed. A higher-gain input common-mode loop met the range, the accuracy and, measured
+       again with the present mixer, the wake-up; with it the loop at ss_slow_hot converts but at
+       a slope ratio of 0.221, because the mixer's PMOS sources and switches have no headroom
+       there. Scaling the sinks moved vsink but not the range. Both are recorded in
+       ``doc/failures/ota-input-cm-range.md`` and ``loop-slow-hot.md``.
      - ``make crossed`` (loop at ss_slow_hot).
    * - N3
      - Loop decks stopped on "timestep too small" at stack nodes with no capacitance but their
