@@ -82,7 +82,7 @@ loop benches 5,534, the offset bench 1,616, the wake decks 743, the model bench 
 same design without the model, logic and flow took 12,981 CPU seconds in a run made while other
 simulations shared the machine, so the CPU time of a run moves by about a quarter with the load
 (`doc/failures/loop-run-time.md`). A second clean-clone `.ci/run` of commit a6b1340, which
-differs from c63c45c only in documents and the wake bench's as_printed key, printed every figure
+differs from c63c45c in documents, the datasheet generator, the pending list and the wake bench's as_printed key, printed every figure
 of the table again unchanged and took 10,454 CPU seconds. The crossed corners are summarised in `doc/crossed_corners.md`,
 and the datasheet is `doc/datasheet.md`.
 
