@@ -35,7 +35,7 @@ XMC1N c1 c0 vss vss sg13_lv_nmos w=3u l=0.13u
 * hold window
 * A starved stage delays clk by about 3 ns, longer than the comparator takes to follow a chop
 * edge and far short of the next LO zero crossing, 15 ns after the edge.
-XMT1P st1 vbp vdd vdd sg13_lv_pmos w=45u l=4u ng=2 ; 10 uA, a quarter of XMB2
+XMT1P st1 vbp vdd vdd sg13_lv_pmos w=22.5u l=2u ng=2 ; 10 uA, a quarter of XMB2
 XMT2P sd ck2 st1 vdd sg13_lv_pmos w=1u l=0.13u
 XMT2N sd ck2 st2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMT1N st2 ibias vss vss sg13_lv_nmos w=2u l=2u ; 10 uA, one bias unit
@@ -69,7 +69,7 @@ XCMPB sbp sbn bp bn c1 c0 hold holdb ibias pd vdd vss comparator
 * bias
 XMB0 ibias ibias vss vss sg13_lv_nmos w=2u l=2u ; unit diode, 10 uA from the bias block
 XMB1 vbp ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ; four units, so that the source gate line settles within the wake-up time
-XMB2 vbp vbp vdd vdd sg13_lv_pmos w=180u l=4u ng=6 ; 40 uA, the sources' length and finger width
+XMB2 vbp vbp vdd vdd sg13_lv_pmos w=90u l=2u ng=6 ; 40 uA, 1/7.7 of a source
 
 * switch rails, one set a bridge
 * The switches run in saturation, so a source node stays put whichever virtual ground takes
@@ -84,7 +84,7 @@ XMB3A vpla ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 40 uA, four bias units
 XMRPA vpla vpla tpa vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; replica switch, 33 uA at tt, 1.3 times the switch's density
 XMDPA tpa vpla vdd vdd sg13_lv_pmos w=11.4u l=2u ; drop near 0.25 V at tt, source geometry
 XCPLA vpla vdd cap_cmim w=51.6u l=51.6u ; 4 pF absorbs the switch gate charge
-XMB5A vnha vbp vdd vdd sg13_lv_pmos w=90u l=4u ng=3 ; 20 uA, half of XMB2
+XMB5A vnha vbp vdd vdd sg13_lv_pmos w=45u l=2u ng=3 ; 20 uA, half of XMB2
 XMRNA vnha vnha tna vss sg13_lv_nmos w=1.8u l=0.13u ; replica switch, 19 uA at tt, 1.1 times the switch's density
 XMDNA tna vnha vss vss sg13_lv_nmos w=0.15u l=0.3u ; drop, short so that it varies less over the corners than the sink
 XCNHA vnha vss cap_cmim w=36.5u l=36.5u ; 2 pF, so that the rail is up 400 ns after wake-up at ss_cold
@@ -92,7 +92,7 @@ XMB3B vplb ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 40 uA, four bias units
 XMRPB vplb vplb tpb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; as XMRPA
 XMDPB tpb vplb vdd vdd sg13_lv_pmos w=11.4u l=2u ; as XMDPA
 XCPLB vplb vdd cap_cmim w=51.6u l=51.6u ; 4 pF absorbs the switch gate charge
-XMB5B vnhb vbp vdd vdd sg13_lv_pmos w=90u l=4u ng=3 ; 20 uA, half of XMB2
+XMB5B vnhb vbp vdd vdd sg13_lv_pmos w=45u l=2u ng=3 ; 20 uA, half of XMB2
 XMRNB vnhb vnhb tnb vss sg13_lv_nmos w=1.8u l=0.13u ; as XMRNA
 XMDNB tnb vnhb vss vss sg13_lv_nmos w=0.15u l=0.3u ; as XMDNA
 XCNHB vnhb vss cap_cmim w=36.5u l=36.5u ; as XCNHA
@@ -124,7 +124,7 @@ XMDA2C gna2 an gna2m vss sg13_lv_nmos w=2u l=0.13u
 XMDA2D gna2m apb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * H-bridge A
-XMSA psa vbp vdd vdd sg13_lv_pmos w=1331u l=4u ng=46 ; 322 uA at tt, four times the gate area for a quarter of the flicker noise
+XMSA psa vbp vdd vdd sg13_lv_pmos w=694.5u l=2u ng=48 ; 314 uA at tt, Vdsat near 0.15 V
 XMPA1 vgp gpa1 psa vdd sg13_lv_pmos w=192u l=0.13u ng=24 ; wide for a Vdsat near 0.13 V
 XMPA2 vgn gpa2 psa vdd sg13_lv_pmos w=192u l=0.13u ng=24 ; as XMPA1
 XMNA1 vgp gna1 nsa vss sg13_lv_nmos w=32u l=0.13u ng=4 ; Vdsat near 0.13 V, small gate charge on vnh
@@ -158,7 +158,7 @@ XMDB2C gnb2 bn gnb2m vss sg13_lv_nmos w=2u l=0.13u
 XMDB2D gnb2m bpb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * H-bridge B
-XMSB psb vbp vdd vdd sg13_lv_pmos w=1331u l=4u ng=46 ; as XMSA
+XMSB psb vbp vdd vdd sg13_lv_pmos w=694.5u l=2u ng=48 ; 314 uA at tt, Vdsat near 0.15 V
 XMPB1 vgp gpb1 psb vdd sg13_lv_pmos w=192u l=0.13u ng=24 ; wide for a Vdsat near 0.13 V
 XMPB2 vgn gpb2 psb vdd sg13_lv_pmos w=192u l=0.13u ng=24 ; as XMPB1
 XMNB1 vgp gnb1 nsb vss sg13_lv_nmos w=32u l=0.13u ng=4 ; Vdsat near 0.13 V, small gate charge on vnh
