@@ -77,13 +77,13 @@ The sources carry only about a fifth of the bridge noise. Scratch copies of the 
 |---|---|
 | none | 12.13 |
 | sources 2778 um by 8 um, gate line at 8 um, 324 uA | 10.95 |
-| sinks 251.2 um by 8 um, 64 fingers | 9.53 |
+| sinks 251.2 um by 8 um, 64 fingers, 411 uA against 304 uA | 9.53 |
 | both NMOS switch rails vnh held | 9.53 |
 | vnh held and the sinks at 8 um | 6.45 |
 | vnh held and the sources at 8 um | 7.92 |
 | both PMOS switch rails vpl held | 12.10 |
 
-Of the 147 nA squared, about 56 come from the NMOS switch rails, which reach the sink drains through the NMOS switch gates. The rail's drop device (XMDNA, 0.15 um by 0.3 um) is the likely source, since XMB5A and XMB5B at sixteen times their gate area (in the 8 um copy) left that share unchanged. About 52 come from the sinks' own flicker noise and about 29 from the sources'. The mirror and the gate line add nothing, because vbp drives both bridges alike and one bridge pushes into each virtual ground. Even silent sources would leave about 10.9 nA, 0.9 dB below the design, which by the breakdown is worth a few tenths of a dB.
+Of the 147 nA squared, about 56 come from the NMOS switch rails, which reach the sink drains through the NMOS switch gates. The rail's drop device (XMDNA, 0.15 um by 0.3 um) is the likely source, since XMB5A and XMB5B at sixteen times their gate area (in the 8 um copy) left that share unchanged. About 52 come from the sinks' own flicker noise and about 29 from the sources'. The mirror and the gate line add nothing, because vbp drives both bridges alike and one bridge pushes into each virtual ground. The longer sinks carried more current, because the deck's sink diode stayed at 2 um, and that raises their noise, so their share is if anything larger. Even silent sources would leave about 10.8 nA, 1 dB below the design, which by the breakdown is worth a few tenths of a dB of SNDR.
 
 The model's gain with the trial comes mostly from the cubic term, not from the noise. Its SNDR without the H-bridge noise rose by the same 0.9 dB (50.04 to 50.97 dB), and the cubic term fell from 0.0150 to 0.0122 of full scale. The longer sources have a higher output resistance, which suggests that their output conductance takes part in the mixer's compression. That was not run on its own.
 
