@@ -44,7 +44,7 @@ The figures below come from the schematic (comparator and mixer), with the extra
 | wake unit_error_pct (reference_wake, at most 1) | tt | 0.074 | 82.6 |
 | vbp from its final value, 1.40 to 1.44 us | tt | -0.33 mV | 108 mV |
 
-The commands were `signoff sim signoff/ottava.toml hbridge_noise --corner C -j 1 --out build/try_hbn_C`, `python3 benches/model.py --no-loop --breakdown --folder build/model_try` and `signoff sim signoff/ottava.toml ehmix --corner C -j 1 --out build/try_ehmix_C`. The wake figures come from a copy of the wake deck under `build/scratch_wake/` that also saves vbp, psa and vpla and prints vbp's mean over each LO period after release (`python3 benches/loop.py --deck build/scratch_wake/wake_vbp.sp --folder build/scratch_wake/run_trial`, tt, schematic OTA). It prints the same figures as the wake bench. In the trial it stopped once on a time step too small and ran through at 0.24 ns in 404 CPU seconds. The design's run went through at 0.25 ns in 196 CPU seconds.
+The commands were `signoff sim signoff/ottava.toml hbridge_noise --corner C -j 1 --out build/try_hbn_C`, `python3 benches/model.py --no-loop --breakdown --folder build/model_try` and `signoff sim signoff/ottava.toml ehmix --corner C -j 1 --out build/try_ehmix_C`. The wake figures come from a copy of the wake deck under `build/scratch_wake/` that also saves vbp, psa and vpla and prints vbp's mean over each LO period after release (`python3 benches/loop.py --deck build/scratch_wake/wake_vbp.sp --folder build/scratch_wake/run_trial`, tt, schematic OTA). It prints the same figures as the wake bench. In the trial it stopped once on a time step too small and ran through at 0.24 ns in 404 CPU seconds. The design's run went through at 0.25 ns in 196 CPU seconds. The wake bench itself, run on the trial commit from a copy under `build/` (`signoff sim signoff/ottava.toml wake --corner tt -j 1 --out build/try_wake_tt`), read 47.69 mV and 82.57 % without a repeat, in 232 CPU seconds.
 
 The mixer bench split by group (mV above Vdsat, worst over the sweep):
 
