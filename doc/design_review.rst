@@ -326,6 +326,17 @@ Faults found while building the model, the logic and its flow
        conversion gain takes the ratio of mixer to unit current, which this does not move
        (``doc/failures/model-dac-settling.md``).
      - ``model`` bench (``gain_error_pct``).
+   * - M3
+     - The model takes the H-bridge noise from .noise with each bridge held in one state. In
+       operation every source and sink is steered between the virtual grounds at each LO crossing,
+       which moves its low-frequency noise towards the LO, so the in-band estimate may be
+       pessimistic. Of the bridge noise, the sources carry about a fifth; the NMOS switch rail
+       and the sinks' own flicker noise carry the rest.
+     - moderate
+     - Not checked: ngspice has no periodic noise and no device noise in a transient. Sources of
+       4 um length lowered the bridge noise by only 0.7 dB and cost the steering headroom and the
+       wake-up (``doc/failures/sndr-bridge-noise.md``).
+     - ``model`` bench (``bridge_noise``), ``hbridge_noise`` bench.
    * - L1
      - The pointer's supply vdd_dig had no decoupling. In a run of the routed cells switching at
        25 MHz behind a copy of their header, the rail dipped 157 mV at ss_cold at each clock edge.
