@@ -16,12 +16,13 @@ The comparator's noise at its summing node reads 227 uV at tt against the 70 uV 
 | model conversion gain at 100 mV, of full scale | 0.802 | 0.660 | 0.783 |
 | model mixer deck, mean current at 125 mV | 13.08 uA | 10.76 uA | 12.76 uA |
 | comparator_dynamic_offset, sigma of 20 (at most 0.8 mV) | 0.687 mV | 4.08 mV | 0.867 mV |
+| comparator_offset, sigma of 20 (at most 0.35 mV) | 0.00122 mV (datasheet) | not run | 0.00116 mV |
 | ehmix mix_slope_ratio | 0.999 | not run | 0.970 |
 | ehmix mix_cubic | -1.197 | not run | -1.173 |
 | steering_saturation, sat_margin_mv (at least 0) | 26.76 mV | not run | 29.04 mV |
 | ehmix supply_ua | 1348.4 uA | not run | 1352.4 uA |
 
-The unchanged figures were run on an export of the main branch under `build/`, with the same commands. A third size, 8 um by 8 um (about 92 fF), gave 112.7 uV in the noise deck and 0.879 mV of dynamic offset, sigma of 20. Neither trial meets the noise budget and the dynamic offset row together, and the SNDR stays below 55 dB in both.
+The noise deck at the other locked corners (scratch headers with the corners' model sections, temperature and supply) gave 201.3 and 249.3 uV unchanged and 79.0 and 97.7 uV with trial B at ss_cold and ff_hot. The unchanged figures were run on an export of the main branch under `build/`, with the same commands. A third size, 8 um by 8 um (about 92 fF), gave 112.7 uV in the noise deck and 0.879 mV of dynamic offset, sigma of 20. Neither trial meets the noise budget and the dynamic offset row together, and the SNDR stays below 55 dB in both.
 
 ## Cause
 
