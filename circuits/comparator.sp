@@ -20,9 +20,6 @@ XM1B o1p gr tail vss sg13_lv_nmos w=24u l=0.35u ng=2 ; matches XM1A
 XM1T tail vbn vss vss sg13_lv_nmos w=40u l=2u ng=20 ; 200 uA, twenty bias units
 XR1A vdd o1n vss rsil w=0.5u l=333u ; 4.5 kohm drops 0.45 V
 XR1B vdd o1p vss rsil w=0.5u l=333u ; matches XR1A
-* The cap narrows the preamp to about 56 MHz, so the noise each LO crossing samples
-* falls to about 65 uV at the summing node, at the cost of about 3 ns of delay.
-XC1 o1p o1n cap_cmim w=16u l=16u ; 370 fF across the preamp outputs
 
 * second stage, x falls when gl rises
 * The chop removes its offset too, so the pair is small and loads the preamp lightly.
