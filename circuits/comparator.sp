@@ -5,13 +5,13 @@
 * c0 high passes inp to the pair's left gate, c1 high crosses the pair. The summing node sits
 * near 0.8 V, where the PMOS half carries most of the conduction at 1.08 V.
 XM0AN inp c0 gl vss sg13_lv_nmos w=4u l=0.13u ; helps on the low half of the LO swing
-XM0AP inp c1 gl vdd sg13_lv_pmos w=32u l=0.13u ng=4 ; twice the first cut's width, since its channel noise set 39 % of the preamp's
+XM0AP inp c1 gl vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; a few hundred ohm, so that its mismatch times the pair's gate moves no edge
 XM0BN inn c0 gr vss sg13_lv_nmos w=4u l=0.13u
-XM0BP inn c1 gr vdd sg13_lv_pmos w=32u l=0.13u ng=4
+XM0BP inn c1 gr vdd sg13_lv_pmos w=16u l=0.13u ng=2
 XM0CN inp c1 gr vss sg13_lv_nmos w=4u l=0.13u
-XM0CP inp c0 gr vdd sg13_lv_pmos w=32u l=0.13u ng=4
+XM0CP inp c0 gr vdd sg13_lv_pmos w=16u l=0.13u ng=2
 XM0DN inn c1 gl vss sg13_lv_nmos w=4u l=0.13u
-XM0DP inn c0 gl vdd sg13_lv_pmos w=32u l=0.13u ng=4
+XM0DP inn c0 gl vdd sg13_lv_pmos w=16u l=0.13u ng=2
 
 * preamp
 * The chop removes the pair's offset, so it is sized for noise and for a light summing node.
@@ -20,10 +20,6 @@ XM1B o1p gr tail vss sg13_lv_nmos w=24u l=0.35u ng=2 ; matches XM1A
 XM1T tail vbn vss vss sg13_lv_nmos w=40u l=2u ng=20 ; 200 uA, twenty bias units
 XR1A vdd o1n vss rsil w=0.5u l=333u ; 4.5 kohm drops 0.45 V
 XR1B vdd o1p vss rsil w=0.5u l=333u ; matches XR1A
-* The cap narrows the preamp to about 110 MHz, so the noise each LO crossing samples
-* falls to about 80 uV at the summing node. A narrower preamp no longer follows a chop
-* edge inside the hold window.
-XC1 o1p o1n cap_cmim w=11u l=11u ; 175 fF across the preamp outputs
 
 * second stage, x falls when gl rises
 * The chop removes its offset too, so the pair is small and loads the preamp lightly.
