@@ -49,13 +49,13 @@ The noise figure is the preamp's differential output noise integrated up to 100 
 | second-stage pair gate noise (XM2A, XM2B) | 5.5 % |
 | summing-node resistors and the 50 ohm LO source | 4.4 % |
 
-The chopper switches and the pair set 70 % of it, all of it white noise passed at the preamp's full 769 MHz. A wider pair or more preamp current lowers only the pair's share, and twice the chopper width alone lowered the total only from 227 to 211 uV. The budget can therefore be met only by narrowing the preamp. The capacitor sits after the pair, so the summing nodes carry no more load than before.
+The chopper switches and the pair set 70 % of it, nearly all of it white noise passed at the preamp's full 769 MHz. A wider pair or more preamp current lowers only the pair's share, and twice the chopper width alone lowered the total only from 227 to 211 uV. The budget can therefore be met only by narrowing the preamp. The capacitor sits after the pair, so the summing nodes carry no more load than before.
 
 Narrowing the preamp slows the comparator. With 370 fF the delay grows by about 1.9 ns, and the preamp no longer follows a chop edge inside the hold window (3 to 4 ns after clk). The dynamic offset bench then read high times 10.3 ns away from nominal in every sample (cmp_duty_a_ps 10274 to 10535, cmp_duty_b_ps -10530 to -10263), so a wrong state was held across chop edges, and the mixer's mean current at 125 mV fell by 18 %. The larger cubic term and the smaller conversion gain then took back what the lower noise gave.
 
 With 175 fF the comparator still follows the chop, but its dynamic offset sigma rises from 0.687 to 0.867 mV, above the row's 0.8 mV. The 92 fF trial gave about the same (0.879 mV), so the cost is not simply in proportion to the delay. The wider chopper of trial C brought it back to 0.793 mV, within the row by 7 uV, and lowered the mixer's cubic term to 0.0118 in the model.
 
-Every trial lowers the mixer's slope by about 3 % in the mixer bench (0.969 to 0.970 against 0.999) and the model's conversion gain by 2.5 %. The loop's typical slope reads 0.9766 against a lower limit of 0.95 in the datasheet, so the conversion_slope_typical row would be left near or below its limit. The loop bench was not run on any trial. The supply current rises by 4 to 9 uA (5 to 11 uW at 1.2 V, against 2.97 mW of active power at tt and a 4 mW limit), since the capacitor draws no DC current.
+Trials B and C lower the mixer's slope by about 3 % in the mixer bench (0.969 to 0.970 against 0.999) and the model's conversion gain by 2.5 %. The loop's typical slope reads 0.9766 against a lower limit of 0.95 in the datasheet, so the conversion_slope_typical row would be left near or below its limit. The loop bench was not run on any trial. The supply current rises by 4 to 9 uA (5 to 11 uW at 1.2 V, against 2.97 mW of active power at tt and a 4 mW limit), since the capacitor draws no DC current.
 
 The comparator noise alone can't bring the model to 55 dB. With trial C the model reads 52.95 dB with every noise left out, 53.02 dB without the H-bridge noise and 53.28 dB without the mixer's cubic term, so the bridge noise and the cubic term have to fall as well.
 
