@@ -315,7 +315,12 @@ Faults found while building the model, the logic and its flow
        0.005.
      - serious
      - Not fixed. The mixer needs a quieter comparator front end and bridge sources, and less
-       compression (``doc/failures/model-sndr-noise.md``). The row stays on the pending list.
+       compression (``doc/failures/model-sndr-noise.md``). Two trials were measured and not
+       landed: 175 fF across the comparator's preamp outputs with a doubled input chopper took
+       the comparator noise to 79.2 uV and the model to 50.81 dB at tt, with the dynamic offset at
+       0.793 mV of its 0.8 (``sndr-comparator-noise.md``); sources of 4 um length lowered the
+       bridge noise by 0.7 dB and lost the steering headroom and the wake-up
+       (``sndr-bridge-noise.md``). The row stays on the pending list.
      - ``model`` bench (``sndr_db``) at every corner.
    * - M2
      - The model's own DAC deck, with the integrator and no mixer, reads a code step 2 to 7 %
