@@ -83,7 +83,8 @@ same design without the model, logic and flow took 12,981 CPU seconds in a run m
 simulations shared the machine, so the CPU time of a run moves by about a quarter with the load
 (`doc/failures/loop-run-time.md`). A second clean-clone `.ci/run` of commit a6b1340, which
 differs from c63c45c in documents, the datasheet generator, the pending list and the wake bench's as_printed key, printed every figure
-of the table again unchanged and took 10,454 CPU seconds. The crossed corners are summarised in `doc/crossed_corners.md`,
+of the table again unchanged and took 10,454 CPU seconds, and a third, of commit 5d70bf4 (documents
+only since then), did the same in 9,809 CPU seconds on a quiet machine. The crossed corners are summarised in `doc/crossed_corners.md`,
 and the datasheet is `doc/datasheet.md`.
 
 ![Conversion at the three corners](doc/conversion.png)
