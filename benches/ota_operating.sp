@@ -7,16 +7,17 @@ OTA open loop at the macro's operating point
 * below measures, so the input common-mode loop carries the sinks that the running macro needs.
 .param ibias_mix=10u ibias_dac=10u
 
+* The reference runs first, with the OTA's side unpowered, and that side's operating point follows.
+.param powered=0
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 vpd pd 0 0
 
-* iref from PMOS mirrors on a bench supply, one for each bias block
+* iref from a PMOS mirror on a bench supply
 vbench vbench 0 {vdd}
 iset iset_gate 0 10u
 XMbench_diode iset_gate iset_gate vbench vbench sg13_lv_pmos w=20u l=2u
 XMbench_ref irefsc iset_gate vbench vbench sg13_lv_pmos w=20u l=2u
-XMbench_op irefop iset_gate vbench vbench sg13_lv_pmos w=20u l=2u
 
 * switched-capacitor reference from power-down release, as in the loop decks
 vpdsc pdscsource 0 pwl(0 {vdd} 10n {vdd} 11n 0)
@@ -36,25 +37,36 @@ XMdac dacin dacin 0 0 sg13_lv_nmos w=4u l=8u
 XMota ibotasc ibotasc 0 0 sg13_lv_nmos w=4u l=1u ng=2
 XMqnt ibqntsc ibqntsc 0 0 sg13_lv_nmos w=4u l=4u
 
-* bias block of the operating point for the OTA's current, vcm, vicm and the block headers
-* Its own mixer and DAC lines end in diodes, and bench sources at the measured currents stand in.
-Xbias irefop pd pdb clkop vdd 0 vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ibmixop ib_ota ib_qnt ibdacop vcm vicm bias_rsil
+* operating-point variant of the bias block for the OTA's current, vcm, vicm and the block headers
+* Its mixer and DAC lines end in diodes, and bench sources at the measured currents stand in. The
+* mixer takes its supply through 5 ohm, since on the bias block's header the operating point does not
+* converge at ss_cold.
+vbenchop vbenchop 0 {vdd*powered}
+isetop isetop_gate 0 {10u*powered}
+XMbench_opdiode isetop_gate isetop_gate vbenchop vbenchop sg13_lv_pmos w=20u l=2u
+XMbench_op irefop isetop_gate vbenchop vbenchop sg13_lv_pmos w=20u l=2u
+vsupplyop supplyop 0 {vdd*powered}
+rsupplyop supplyop vddop 0.2
+Xbias irefop pd pdb clkop vddop 0 vdd_mixb vdd_ota vdd_qnt vdd_dac vdd_dig ibmixop ib_ota ib_qnt ibdacop vcm vicm bias_rsil
 vclkop clkop 0 0
 XMmixop ibmixop ibmixop 0 0 sg13_lv_nmos w=2u l=2u
 XMdacop ibdacop ibdacop 0 0 sg13_lv_nmos w=4u l=8u
 XMqntop ib_qnt ib_qnt 0 0 sg13_lv_nmos w=4u l=4u
-imix 0 ib_mix {ibias_mix}
+vsmix smix 0 {vdd*powered}
+rhmix smix vdd_mix 5
+cdmix vdd_mix 0 2n
+imix 0 ib_mix {ibias_mix*powered}
 rmix ib_mix 0 10meg
-idac 0 ib_dac {ibias_dac}
+idac 0 ib_dac {ibias_dac*powered}
 rdac ib_dac 0 10meg
 
 * mixer held between LO crossings, comparator A high and B low, clk low
-vlop lop_src 0 1.05
-vlon lon_src 0 0.55
+vlop lop_src 0 {1.05*powered}
+vlon lon_src 0 {0.55*powered}
 rlop lop_src lo_p 50
 rlon lon_src lo_n 50
-vrfp rfp_src 0 0.8
-vrfn rfn_src 0 0.8
+vrfp rfp_src 0 {0.8*powered}
+vrfn rfn_src 0 {0.8*powered}
 rrfp rfp_src rf_p 50
 rrfn rfn_src rf_n 50
 vclkmix clk_src 0 0
@@ -62,8 +74,8 @@ rclkmix clk_src clk 300
 xmix rf_p rf_n lo_p lo_n clk vgp vgn vsink ib_mix pd vdd_mix 0 ehmix
 
 * DAC held at code 2, as the pointer's bridges drive it
-vsel0 sel0_src 0 {vdd}
-vsel1 sel1_src 0 {vdd}
+vsel0 sel0_src 0 {vdd*powered}
+vsel1 sel1_src 0 {vdd*powered}
 vsel2 sel2_src 0 0
 rsel0 sel0_src sel0 2k
 rsel1 sel1_src sel1 2k
@@ -96,7 +108,7 @@ gservo vgp vgn outp outn 1m
 
 * quantizer latches on the outputs, held in precharge
 rqsupply vdd_qnt vddq 5
-vlref lref 0 {vdd/2}
+vlref lref 0 {vdd/2*powered}
 vlclk lclk 0 0
 xlatch0 outp outn lref lref lclk q0 qb0 pd vddq 0 strongarm
 xlatch1 outp outn lref lref lclk q1 qb1 pd vddq 0 strongarm
@@ -104,14 +116,15 @@ xlatch2 outp outn lref lref lclk q2 qb2 pd vddq 0 strongarm
 cw_outp outp 0 10f
 cw_outn outn 0 10f
 
-.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12
+* Gear for the reference's transient. The operating point converges at ss_cold only by source
+* stepping, and at the default reltol.
+.option method=gear itl1=1000 rshunt=1e12
 
 .control
 set num_threads=1
 
 * settled reference currents, last LO period of 14
 echo "ota_operating: reference from power-down release, 560 ns"
-save i(vmetermix) i(vmeterdac)
 tran 1n 560n
 let mix = 1e9
 let dac = 1e9
@@ -129,6 +142,7 @@ echo "drift_pct = $&drift_pct"
 * operating point at those currents
 alterparam ibias_mix = $&mix
 alterparam ibias_dac = $&dac
+alterparam powered = 1
 reset
 echo "ota_operating: operating point and open loop"
 op
