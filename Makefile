@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 BUILD := build
 
-.PHONY: all setup rtl layout picture loop review crossed unit signoff pending test datasheet clean
+.PHONY: all setup rtl layout picture loop review crossed crossings unit signoff pending test datasheet clean
 
 all: rtl
 
@@ -71,6 +71,21 @@ crossed: setup rtl layout flow
 	  > $(BUILD)/crossed/tt_leak_in_phase.log 2>&1 || failed="$$failed leak_in_phase@tt"; \
 	$(PYTHON) benches/crossed_table.py $(BUILD)/crossed > doc/crossed_corners_table.md; \
 	if [ -n "$$failed" ]; then echo "crossed: failed or missed:$$failed"; exit 1; fi
+
+# the OTA at the macro's operating point at every crossing of the supply and temperature ranges
+CROSSINGS := $(foreach corner,tt ss_cold ff_hot,$(foreach vdd,1.08 1.32,$(foreach temp,-40 85,$(corner)/$(vdd)/$(temp))))
+JOBS ?= 4
+crossings: setup layout
+	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	@status=0; \
+	echo $(CROSSINGS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c '\
+	  set -- $$(echo {} | tr / " "); name=$$1_$$2_$$3; \
+	  echo "crossings: ota_operating at $$1, $$2 V, $$3 C"; \
+	  signoff sim signoff/ottava.toml ota_operating --corner $$1 --at vdd=$$2 --at temp=$$3 -j 1 \
+	    --out $(BUILD)/crossings/$$name > $(BUILD)/crossings/$$name.log 2>&1 || \
+	    { echo "crossings: $$name failed or missed"; exit 1; }' || status=1; \
+	$(PYTHON) benches/crossed_table.py $(BUILD)/crossings > doc/supply_crossings_table.md || status=1; \
+	exit $$status
 
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

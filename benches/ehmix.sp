@@ -22,6 +22,8 @@ vcint cint_pf 0 {cint*1e12}
 * bias block stand-ins, 10 uA with 10 Mohm compliance, dividers of about 50 kohm
 imix 0 ib_mix 10u
 rmix ib_mix 0 10meg
+iicm 0 ib_icm 10u
+ricm ib_icm 0 10meg
 iota 0 ib_ota 10u
 rota ib_ota 0 10meg
 vvcm vcm_src 0 {vdd/2}
@@ -51,7 +53,7 @@ cclk clk 0 50f
 
 * mixer into the integrator
 xmix rf_p rf_n lo_p lo_n clk vgp vgn vsink ib_mix pd vdd_mix 0 ehmix
-xint vgp vgn outp outn vcm vicm vsink ib_ota pd vdd_ota 0 integrator
+xint vgp vgn outp outn vcm vicm vsink ib_ota ib_icm pd vdd_ota 0 integrator
 
 * quantizer stand-in, three latch inputs a side
 cqp outp 0 30f

@@ -16,11 +16,13 @@ xvicmbot vicm vss vss rsil w=0.5u l=8144u b=0
 .ends biasgate
 
 * stand in for the mixer and DAC bridges behind their own header: per side 320 uA of PMOS source and 32 sink units
-.subckt bridges supply pd vgp vgn vsink vss
+* and the copy of their reference that the input common-mode loop takes
+.subckt bridges supply pd vgp vgn vsink iicm vss
 xheader vbridge pd supply supply sg13_lv_pmos w=1000u l=0.5u ng=100
 xdecouple vbridge vss cap_cmim w=58u l=58u
 iref srcdiode vss pwl(0 0 100n 0 110n 10u)
 xsrcdiode srcdiode srcdiode vbridge vbridge sg13_lv_pmos w=8u l=1u ng=2
+xicmout iicm srcdiode vbridge vbridge sg13_lv_pmos w=8u l=1u ng=2
 xsrcp vgp srcdiode vbridge vbridge sg13_lv_pmos w=256u l=1u ng=64
 xsrcn vgn srcdiode vbridge vbridge sg13_lv_pmos w=256u l=1u ng=64
 xsinkp vgp vsink vss vss sg13_lv_nmos w=64u l=2u ng=32
@@ -46,8 +48,8 @@ vpd pdpin 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 rpd pdpin pd 50
 
 xbias supply pd vdd ibias vcm vicm 0 biasgate
-xint vgp vgn outp outn vcm vicm vsink ibias pd vdd 0 integrator
-xbridges supply pd vgp vgn vsink 0 bridges
+xint vgp vgn outp outn vcm vicm vsink ibias iicm pd vdd 0 integrator
+xbridges supply pd vgp vgn vsink iicm 0 bridges
 xlatch outp outn supply pd 0 latches
 
 .option method=gear reltol=1e-4

@@ -17,6 +17,8 @@ vcint cint_pf 0 {cint*1e12}
 * bias block stand-ins with 10 Mohm compliance, dividers of about 50 kohm
 idac 0 ib_dac {ibias_ua*1e-6}
 rdac ib_dac 0 10meg
+iicm 0 ib_icm {ibias_ua*1e-6}
+ricm ib_icm 0 10meg
 iota 0 ib_ota 10u
 rota ib_ota 0 10meg
 vvcm vcm_src 0 {vdd/2}
@@ -44,7 +46,7 @@ rsel1 sel1_src sel1 2k
 rsel2 sel2_src sel2 2k
 
 * DAC into the integrator, three latch inputs a side
-xint vgp vgn outp outn vcm vicm vsink ib_ota pd vdd_ota 0 integrator
+xint vgp vgn outp outn vcm vicm vsink ib_ota ib_icm pd vdd_ota 0 integrator
 xdac sel0 sel1 sel2 vgp vgn vsink ib_dac pd vdd_dac 0 dac
 cqp outp 0 30f
 cqn outn 0 30f

@@ -23,6 +23,8 @@ vcint cint_pf 0 {cint*1e12}
 * bias block stand-ins with 10 Mohm compliance, dividers of about 50 kohm
 imix 0 ib_mix {ibias_ua*1e-6}
 rmix ib_mix 0 10meg
+iicm 0 ib_icm {ibias_ua*1e-6}
+ricm ib_icm 0 10meg
 iota 0 ib_ota 10u
 rota ib_ota 0 10meg
 vvcm vcm_src 0 {vdd/2}
@@ -50,7 +52,7 @@ cclk clk 0 50f
 
 * mixer into the integrator, three latch inputs a side
 xmix rf_p rf_n lo_p lo_n clk vgp vgn vsink ib_mix pd vdd_mix 0 ehmix
-xint vgp vgn outp outn vcm vicm vsink ib_ota pd vdd_ota 0 integrator
+xint vgp vgn outp outn vcm vicm vsink ib_ota ib_icm pd vdd_ota 0 integrator
 cqp outp 0 30f
 cqn outn 0 30f
 

@@ -25,9 +25,9 @@ cclk clk 0 150f
 * bias block as the macro instance names it, each output into its block's input diode
 * The capacitors stand for the gates on each line: the comparators' tails and the mixer's mirrors
 * on ib_mix, the OTA's mirrors on ib_ota, the ladder and clock mirrors on ib_qnt.
-Xdut iref pd pdb clk vdd 0 vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm ottava_bias
-.subckt ottava_bias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm
-Xbias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm bias
+Xdut iref pd pdb clk vdd 0 vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac ib_icm vcm vicm ottava_bias
+.subckt ottava_bias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac ib_icm vcm vicm
+Xbias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac ib_icm vcm vicm bias
 .ends ottava_bias
 vmeterdac ib_dac dacin 0
 XMdac dacin dacin 0 0 sg13_lv_nmos w=4u l=8u
@@ -37,6 +37,7 @@ XMmix mixin mixin 0 0 sg13_lv_nmos w=2u l=2u
 cmix mixin 0 2p
 XMota ib_ota ib_ota 0 0 sg13_lv_nmos w=4u l=1u ng=2
 cota ib_ota 0 2p
+XMicm ib_icm ib_icm 0 0 sg13_lv_nmos w=4u l=1u ng=2
 vmeterqnt ib_qnt qntin 0
 XMqnt qntin qntin 0 0 sg13_lv_nmos w=4u l=4u
 cqnt qntin 0 1p

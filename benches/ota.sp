@@ -25,10 +25,12 @@ xvicmbot vicm vss vss rsil w=0.5u l=8144u b=0
 * common-mode loop must carry 0.5 to 1.6 times the typical sink current.
 .param bridge_scale = 1
 
-* stand in for the mixer and DAC bridges: per side 320 uA of PMOS source and 32 sink units
-.subckt bridges supply vgp vgn vsink vss
+* stand in for the mixer and DAC bridges: per side 320 uA of PMOS source and 32 sink units, and
+* the copy of their reference that the input common-mode loop takes
+.subckt bridges supply vgp vgn vsink iicm vss
 iref srcdiode vss {10u * bridge_scale}
 xsrcdiode srcdiode srcdiode supply supply sg13_lv_pmos w=8u l=1u ng=2
+xicmout iicm srcdiode supply supply sg13_lv_pmos w=8u l=1u ng=2
 xsrcp vgp srcdiode supply supply sg13_lv_pmos w=256u l=1u ng=64
 xsrcn vgn srcdiode supply supply sg13_lv_pmos w=256u l=1u ng=64
 xsinkp vgp vsink vss vss sg13_lv_nmos w=64u l=2u ng=32
@@ -63,12 +65,12 @@ vpd pd 0 0
 * The integrator's capacitors are placed here, because its own pins tie the OTA inputs to the virtual grounds.
 xhdr1 supply vdd1 0 header
 xref1 supply ibias1 vcm1 vicm1 0 biasref
-xota1 inp1 inn1 outp1 outn1 vcm1 vicm1 vsink1 ibias1 pd vdd1 0 ota
+xota1 inp1 inn1 outp1 outn1 vcm1 vicm1 vsink1 ibias1 iicm1 pd vdd1 0 ota
 xcintp1 outn1 vgp1 cap_cmim w=46.2u l=46.2u
 xcintn1 outp1 vgn1 cap_cmim w=46.2u l=46.2u
 xcvgp1 vgp1 0 cap_cmim w={cvg_w} l={cvg_w}
 xcvgn1 vgn1 0 cap_cmim w={cvg_w} l={cvg_w}
-xbr1 supply vgp1 vgn1 vsink1 0 bridges
+xbr1 supply vgp1 vgn1 vsink1 iicm1 0 bridges
 xlatch1 outp1 outn1 supply pd 0 latches
 xservo1 outp1 outn1 vgp1 vgn1 servo
 lbreakp1 inp1 vgp1 10meg
@@ -85,8 +87,8 @@ iswing vgn1 vgp1 dc 0
 xhdr2 supply vdd2 0 header
 xref2 supply ibias2 vcmdiv2 vicm2 0 biasref
 vcmdrive vcmdiv2 vcm2 dc 0 ac 1
-xint2 vgp2 vgn2 outp2 outn2 vcm2 vicm2 vsink2 ibias2 pd vdd2 0 integrator
-xbr2 supply vgp2 vgn2 vsink2 0 bridges
+xint2 vgp2 vgn2 outp2 outn2 vcm2 vicm2 vsink2 ibias2 iicm2 pd vdd2 0 integrator
+xbr2 supply vgp2 vgn2 vsink2 iicm2 0 bridges
 xlatch2 outp2 outn2 supply pd 0 latches
 xservo2 outp2 outn2 vgp2 vgn2 servo
 cgroundp2 vgp2 0 1
@@ -95,8 +97,8 @@ cgroundn2 vgn2 0 1
 * break the input common-mode loop at vsink
 xhdr3 supply vdd3 0 header
 xref3 supply ibias3 vcm3 vicm3 0 biasref
-xint3 vgp3 vgn3 outp3 outn3 vcm3 vicm3 vsinkota3 ibias3 pd vdd3 0 integrator
-xbr3 supply vgp3 vgn3 vsinkload3 0 bridges
+xint3 vgp3 vgn3 outp3 outn3 vcm3 vicm3 vsinkota3 ibias3 iicm3 pd vdd3 0 integrator
+xbr3 supply vgp3 vgn3 vsinkload3 iicm3 0 bridges
 xlatch3 outp3 outn3 supply pd 0 latches
 xservo3 outp3 outn3 vgp3 vgn3 servo
 lbreak3 vsinkota3 vsinkload3 10meg

@@ -3,9 +3,9 @@ OTA open loop at the macro's operating point
 .include $ROOT/circuits/integrator.sp
 .include $ROOT/circuits/bias_rsil.sp
 
-* The mixer and DAC take the reference's settled currents at the corner, which the transient
-* below measures, so the input common-mode loop carries the sinks that the running macro needs.
-.param ibias_mix=10u ibias_dac=10u
+* The mixer, the DAC and the OTA's input common-mode loop take the reference's settled currents at
+* the corner, which the transient below measures, as in the running macro.
+.param ibias_mix=10u ibias_dac=10u ibias_icm=10u
 
 * The reference runs first, with the OTA's side unpowered, and that side's operating point follows.
 .param powered=0
@@ -29,16 +29,18 @@ XMci1n clkmid clkin 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XMci2p clksc clkmid vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMci2n clksc clkmid 0 0 sg13_lv_nmos w=2u l=0.13u
 cclk clksc 0 150f
-Xsc irefsc pdsc pdbsc clksc vdd 0 mixsc otasc qntsc dacsc digsc ibmixsc ibotasc ibqntsc ibdacsc vcmsc vicmsc bias
+Xsc irefsc pdsc pdbsc clksc vdd 0 mixsc otasc qntsc dacsc digsc ibmixsc ibotasc ibqntsc ibdacsc ibicmsc vcmsc vicmsc bias
 vmetermix ibmixsc mixin 0
 XMmix mixin mixin 0 0 sg13_lv_nmos w=2u l=2u
 vmeterdac ibdacsc dacin 0
 XMdac dacin dacin 0 0 sg13_lv_nmos w=4u l=8u
 XMota ibotasc ibotasc 0 0 sg13_lv_nmos w=4u l=1u ng=2
 XMqnt ibqntsc ibqntsc 0 0 sg13_lv_nmos w=4u l=4u
+vmetericm ibicmsc icmin 0
+XMicm icmin icmin 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * operating-point variant of the bias block for the OTA's current, vcm, vicm and the block headers
-* Its mixer and DAC lines end in diodes, and bench sources at the measured currents stand in. The
+* Its mixer, DAC and input common-mode lines end in diodes, and bench sources at the measured currents stand in. The
 * mixer takes its supply through 5 ohm, since on the bias block's header the operating point does not
 * converge at ss_cold.
 vbenchop vbenchop 0 {vdd*powered}
@@ -47,11 +49,12 @@ XMbench_opdiode isetop_gate isetop_gate vbenchop vbenchop sg13_lv_pmos w=20u l=2
 XMbench_op irefop isetop_gate vbenchop vbenchop sg13_lv_pmos w=20u l=2u
 vsupplyop supplyop 0 {vdd*powered}
 rsupplyop supplyop vddop 0.2
-Xbias irefop pd pdb clkop vddop 0 vdd_mixb vdd_ota vdd_qnt vdd_dac vdd_dig ibmixop ib_ota ib_qnt ibdacop vcm vicm bias_rsil
+Xbias irefop pd pdb clkop vddop 0 vdd_mixb vdd_ota vdd_qnt vdd_dac vdd_dig ibmixop ib_ota ib_qnt ibdacop ibicmop vcm vicm bias_rsil
 vclkop clkop 0 0
 XMmixop ibmixop ibmixop 0 0 sg13_lv_nmos w=2u l=2u
 XMdacop ibdacop ibdacop 0 0 sg13_lv_nmos w=4u l=8u
 XMqntop ib_qnt ib_qnt 0 0 sg13_lv_nmos w=4u l=4u
+XMicmop ibicmop ibicmop 0 0 sg13_lv_nmos w=4u l=1u ng=2
 vsmix smix 0 {vdd*powered}
 rhmix smix vdd_mix 5
 cdmix vdd_mix 0 2n
@@ -59,6 +62,8 @@ imix 0 ib_mix {ibias_mix*powered}
 rmix ib_mix 0 10meg
 idac 0 ib_dac {ibias_dac*powered}
 rdac ib_dac 0 10meg
+iicm 0 ib_icm {ibias_icm*powered}
+ricm ib_icm 0 10meg
 
 * mixer held between LO crossings, comparator A high and B low, clk low
 vlop lop_src 0 {1.05*powered}
@@ -84,7 +89,7 @@ xdac sel0 sel1 sel2 vgp vgn vsink ib_dac pd vdd_dac 0 dac
 
 * OTA in its integrator load, inputs driven through the break, virtual grounds AC-grounded
 * The integrator's capacitors are placed here, because its own pins tie the OTA inputs to the virtual grounds.
-xota inp inn outp outn vcm vicm vsink ib_ota pd vdd_ota 0 ota
+xota inp inn outp outn vcm vicm vsink ib_ota ib_icm pd vdd_ota 0 ota
 xcintp outn vgp cap_cmim w=46.2u l=46.2u
 xcintn outp vgn cap_cmim w=46.2u l=46.2u
 xcvgp vgp 0 cap_cmim w={cvg_w} l={cvg_w}
@@ -128,20 +133,25 @@ echo "ota_operating: reference from power-down release, 560 ns"
 tran 1n 560n
 let mix = 1e9
 let dac = 1e9
+let icm = 1e9
 let before = 1e9
 meas tran mix avg i(vmetermix) from=520n to=560n
 meas tran dac avg i(vmeterdac) from=520n to=560n
+meas tran icm avg i(vmetericm) from=520n to=560n
 meas tran before avg i(vmeterdac) from=440n to=480n
 let mix_ua = mix*1e6
 let dac_ua = dac*1e6
+let icm_ua = icm*1e6
 let drift_pct = 100*abs(before/dac - 1)
 echo "mix_ua = $&mix_ua"
 echo "dac_ua = $&dac_ua"
+echo "icm_ua = $&icm_ua"
 echo "drift_pct = $&drift_pct"
 
 * operating point at those currents
 alterparam ibias_mix = $&mix
 alterparam ibias_dac = $&dac
+alterparam ibias_icm = $&icm
 alterparam powered = 1
 reset
 echo "ota_operating: operating point and open loop"

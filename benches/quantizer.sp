@@ -16,7 +16,7 @@ XMbench_diode iset_gate iset_gate vbench vbench sg13_lv_pmos w=20u l=2u
 XMbench_out iref iset_gate vbench vbench sg13_lv_pmos w=20u l=2u
 
 * bias block, whose ladder current and reference both come from iref
-Xbias iref pd pdb clk vdd 0 vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcmbias vicm bias
+Xbias iref pd pdb clk vdd 0 vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac ib_icm vcmbias vicm bias
 XMload_mix ib_mix ib_mix 0 0 sg13_lv_nmos w=2u l=2u
 
 * vcm divider stand-in for the quantizer, 50 kohm source, sensed for the ladder's DC current
@@ -75,7 +75,7 @@ Xquantizer intp intn lo_p lo_n q0 q1 q2 clk clk_b ib_qnt vcm pd vdd_qnt 0 quanti
 
 * DAC into the integrator for the code step, with three latch inputs a side as load
 * Unit 0 toggles every period and unit 1 stays set, so the count alternates between 2 and 1.
-Xint vgp vgn outp outn vcmbias vicm vsink ib_ota pd vdd_ota 0 integrator
+Xint vgp vgn outp outn vcmbias vicm vsink ib_ota ib_icm pd vdd_ota 0 integrator
 Xdac sel0 sel1 sel2 vgp vgn vsink ib_dac pd vdd_dac 0 dac
 cqp outp 0 40f
 cqn outn 0 40f

@@ -22,22 +22,24 @@ XMci2n clk clkmid 0 0 sg13_lv_nmos w=2u l=0.13u
 cclk clk 0 150f
 
 * switched-capacitor reference, each output into its block's input diode
-Xsc irefsc pd pdbsc clk vdd 0 mixsc otasc qntsc dacsc digsc ibmixsc ibotasc ibqntsc ibdacsc vcmsc vicmsc bias
+Xsc irefsc pd pdbsc clk vdd 0 mixsc otasc qntsc dacsc digsc ibmixsc ibotasc ibqntsc ibdacsc ibicmsc vcmsc vicmsc bias
 vmeterdacsc ibdacsc dacinsc 0
 XMdacsc dacinsc dacinsc 0 0 sg13_lv_nmos w=4u l=8u
 vmetermixsc ibmixsc mixinsc 0
 XMmixsc mixinsc mixinsc 0 0 sg13_lv_nmos w=2u l=2u
 XMqntsc ibqntsc ibqntsc 0 0 sg13_lv_nmos w=4u l=4u
 XMotasc ibotasc ibotasc 0 0 sg13_lv_nmos w=4u l=1u ng=2
+XMicmsc ibicmsc ibicmsc 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * operating-point variant, loaded alike
-Xvar irefvar pd pdbvar clk vdd 0 mixvar otavar qntvar dacvar digvar ibmixvar ibotavar ibqntvar ibdacvar vcmvar vicmvar bias_rsil
+Xvar irefvar pd pdbvar clk vdd 0 mixvar otavar qntvar dacvar digvar ibmixvar ibotavar ibqntvar ibdacvar ibicmvar vcmvar vicmvar bias_rsil
 vmeterdacvar ibdacvar dacinvar 0
 XMdacvar dacinvar dacinvar 0 0 sg13_lv_nmos w=4u l=8u
 vmetermixvar ibmixvar mixinvar 0
 XMmixvar mixinvar mixinvar 0 0 sg13_lv_nmos w=2u l=2u
 XMqntvar ibqntvar ibqntvar 0 0 sg13_lv_nmos w=4u l=4u
 XMotavar ibotavar ibotavar 0 0 sg13_lv_nmos w=4u l=1u ng=2
+XMicmvar ibicmvar ibicmvar 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * switched load from its wake-up estimate, so it settles within 500 ns at every corner
 .ic v(xsc.count)=0

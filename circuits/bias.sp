@@ -1,11 +1,11 @@
 * Bias, references and supply headers
 
-.subckt bias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm
-Xcore iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm refx refs vdd_b count bias_core
+.subckt bias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac ib_icm vcm vicm
+Xcore iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac ib_icm vcm vicm refx refs vdd_b count bias_core
 Xload refx refs count clk pd vdd_b vss switched_load
 .ends bias
 
-.subckt bias_core iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm refx refs vdd_b count
+.subckt bias_core iref pd pdb vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac ib_icm vcm vicm refx refs vdd_b count
 
 * always-on inverter for pdb
 XMIP pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u          ; static, long L for low leakage
@@ -122,7 +122,7 @@ XRDSC vdd_b ssc vss rsil w=0.5u l=50.6u b=9             ; degeneration
 XMSC refx vgsc ssc vdd_b sg13_lv_pmos w=10u l=2u        ; feeds the switched load
 XCH refx vss cap_cmim w=8u l=8u                         ; holds refx through the non-overlap gaps
 
-* filtered copies for the DAC and the mixer
+* filtered copies for the DAC, the mixer and the OTA's input common-mode loop
 XRF vgsc vgsf vss rsil w=0.5u l=101.2u b=19             ; 28 kohm, 17 ns with XCF
 XCF vgsf vdd_b cap_cmim w=20u l=20u                     ; 0.6 pF to vdd_b, so the gates follow the rail
 XMFB vgsf start vgsc vss sg13_lv_nmos w=2u l=0.13u      ; shorts the filter while start is high
@@ -132,7 +132,10 @@ XRDDAC vdd_b sdac vss rsil w=0.5u l=50.6u b=9           ; degeneration
 XMDAC ib_dac vgsf sdac vdd_b sg13_lv_pmos w=10u l=2u    ; matches XMSC
 XRDMIX vdd_b smix vss rsil w=0.5u l=50.6u b=9           ; degeneration
 XMMIX ib_mix vgsf smix vdd_b sg13_lv_pmos w=10u l=2u    ; matches XMSC
+XRDICM vdd_b sicm vss rsil w=0.5u l=50.6u b=9           ; degeneration
+XMICM ib_icm vgsf sicm vdd_b sg13_lv_pmos w=10u l=2u    ; matches XMSC, so the sinks follow the sources
 cw_ib_mix ib_mix vss 30f                                ; wire estimate
+cw_ib_icm ib_icm vss 30f                                ; wire estimate
 cw_ib_dac ib_dac vss 30f                                ; wire estimate
 
 * vicm = 0.55 vdd and vcm = 0.5 vdd, 24 kohm string

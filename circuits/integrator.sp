@@ -3,8 +3,8 @@
 * side of each square virtual-ground capacitor, 36.5u for 2 pF and 44.7u for 3 pF
 .param cvg_w = 36.5u
 
-.subckt integrator vgp vgn outp outn vcm vicm vsink ibias pd vdd vss
-xota vgp vgn outp outn vcm vicm vsink ibias pd vdd vss ota
+.subckt integrator vgp vgn outp outn vcm vicm vsink ibias iicm pd vdd vss
+xota vgp vgn outp outn vcm vicm vsink ibias iicm pd vdd vss ota
 
 * integrating capacitors
 xcintp outn vgp cap_cmim w=46.2u l=46.2u ; 3.2 pF, 100 mV a side for one code step

@@ -1,6 +1,6 @@
 * ota: fully differential two-stage Miller OTA
 
-.subckt ota inp inn outp outn vcm vicm vsink ibias pd vdd vss
+.subckt ota inp inn outp outn vcm vicm vsink ibias iicm pd vdd vss
 
 * bias
 * ibias termination, 10 uA, the unit of every NMOS mirror (2u fingers)
@@ -79,8 +79,11 @@ xmcmdio cmfb cmfb vdd vdd sg13_lv_pmos w=7u l=0.35u ng=2 ; short L for a fast co
 xmcmrdio cmref cmref vdd vdd sg13_lv_pmos w=7u l=0.35u ng=2 ; matches xmcmdio
 * input common-mode loop
 * The sink diode takes only the sense side's current, so the sinks are off while the virtual grounds are low.
-xmicmtaila icmsa ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 2 units a side
-xmicmtailb icmsb ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; matches xmicmtaila
+* The tails take the reference's unit current, as the bridge sources do, so the loop balances at vicm
+* with the sinks matching the sources at every corner.
+xmicmbias iicm iicm vss vss sg13_lv_nmos w=4u l=1u ng=2 ; iicm termination, one unit
+xmicmtaila icmsa iicm vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 2 units a side
+xmicmtailb icmsb iicm vss vss sg13_lv_nmos w=8u l=1u ng=4 ; matches xmicmtaila
 xrdeg1 icmsa rdeg1 vss rsil w=0.5u l=102.5u b=0 ; 17.1 kohm in 12 bars sets the loop's unity gain near 17 MHz
 xrdeg2 rdeg1 rdeg2 vss rsil w=0.5u l=102.5u b=0 ; bar 2 of 12
 xrdeg3 rdeg2 rdeg3 vss rsil w=0.5u l=102.5u b=0 ; bar 3 of 12
@@ -103,6 +106,7 @@ xmvsink vsink vsink vss vss sg13_lv_nmos w=8u l=2u ng=4 ; four sink units, 1/16 
 
 * power-down pull-downs
 xmpdbias ibias pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; small, holds a gate line only
+xmpdicm iicm pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; small, holds a gate line only
 xmpdturn turn pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; small, holds a gate line only
 xmpdcasc vcasc pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; small, holds a gate line only
 xmpdp pbias pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; small, holds a gate line only

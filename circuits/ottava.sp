@@ -2,9 +2,9 @@
 
 .subckt ottava vdd vss rf_p rf_n lo_p lo_n iref pd q0 q1 q2 clk_out
 
-Xbias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac vcm vicm bias
+Xbias iref pd pdb clk vdd vss vdd_mix vdd_ota vdd_qnt vdd_dac vdd_dig ib_mix ib_ota ib_qnt ib_dac ib_icm vcm vicm bias
 Xmix rf_p rf_n lo_p lo_n clk vgp vgn vsink ib_mix pd vdd_mix vss ehmix
-Xint vgp vgn intp intn vcm vicm vsink ib_ota pd vdd_ota vss integrator
+Xint vgp vgn intp intn vcm vicm vsink ib_ota ib_icm pd vdd_ota vss integrator
 Xqnt intp intn lo_p lo_n q0 q1 q2 clk clk_b ib_qnt vcm pd vdd_qnt vss quantizer
 Xptr clk_b pdb q0 q1 q2 sel0 sel1 sel2 vdd_dig vss dwa_pointer
 Xdac sel0 sel1 sel2 vgp vgn vsink ib_dac pd vdd_dac vss dac

@@ -8,7 +8,7 @@ import os
 import pya
 
 OUT = os.path.join('build', 'layout', 'ota.gds')
-PORTS = ['inp', 'inn', 'outp', 'outn', 'vcm', 'vicm', 'vsink', 'ibias', 'pd', 'vdd', 'vss']
+PORTS = ['inp', 'inn', 'outp', 'outn', 'vcm', 'vicm', 'vsink', 'ibias', 'iicm', 'pd', 'vdd', 'vss']
 
 layout = pya.Layout()
 layout.technology_name = 'sg13g2'
@@ -237,11 +237,11 @@ N1 = [
 N2 = [
     ('xmvsink', 'nmos', 8, 2, 4, 'vsink', 'vsink', 'vss', {'g': 'B', 'd': 'B'}),
     ('xmpdsink', 'nmos', 1, 0.5, 1, 'vsink', 'pd', 'vss', {'g': 'A', 'd': 'B'}),
-    ('xmicmtaila', 'nmos', 8, 1, 4, 'icmsa', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
+    ('xmicmtaila', 'nmos', 8, 1, 4, 'icmsa', 'iicm', 'vss', {'g': 'A', 'd': 'A'}),
     ('xmicmp', 'nmos', 5, 0.5, 1, 'icms', 'inp', 'icmsa', {'g': 'A', 'd': 'B', 's': 'A'}),
     ('xmicmn', 'nmos', 5, 0.5, 1, 'icms', 'inn', 'icmsa', {'g': 'A', 'd': 'B', 's': 'A'}),
     ('xmicmr', 'nmos', 10, 0.5, 2, 'icmr', 'vicm', 'icmsb', {'g': 'B', 'd': 'B', 's': 'A'}),
-    ('xmicmtailb', 'nmos', 8, 1, 4, 'icmsb', 'ibias', 'vss', {'g': 'A', 'd': 'A'}),
+    ('xmicmtailb', 'nmos', 8, 1, 4, 'icmsb', 'iicm', 'vss', {'g': 'A', 'd': 'A'}),
     ('xmpdicms', 'nmos', 0.5, 0.5, 1, 'icms', 'pd', 'vss', {'g': 'A', 'd': 'B'}),
     ('xmpdicmr', 'nmos', 0.5, 0.5, 1, 'icmr', 'pd', 'vss', {'g': 'A', 'd': 'B'}),
     ('xmpdfp', 'nmos', 0.5, 0.5, 1, 'firstp', 'pd', 'vss', {'g': 'A', 'd': 'B'}),
@@ -270,6 +270,11 @@ N2 = [
     ('xmpdcasc', 'nmos', 0.5, 0.5, 1, 'vcasc', 'pd', 'vss', {'g': 'A', 'd': 'B'}),
     ('xmpdp', 'nmos', 0.5, 0.5, 1, 'pbias', 'pd', 'vss', {'g': 'A', 'd': 'B'}),
 ]
+# Placed after the centred second row, so that its other devices keep their risers clear of the PMOS row's.
+N2_END = [
+    ('xmicmbias', 'nmos', 4, 1, 2, 'iicm', 'iicm', 'vss', {'g': 'A', 'd': 'A'}),
+    ('xmpdicm', 'nmos', 0.5, 0.5, 1, 'iicm', 'pd', 'vss', {'g': 'A', 'd': 'A'}),
+]
 P = [
     ('xmicmout', 'pmos', 32, 1, 8, 'vsink', 'icms', 'vdd', {'g': 'B', 'd': 'B'}),
     ('xmicmsdio', 'pmos', 16, 1, 4, 'icms', 'icms', 'vdd', {'g': ('B', 0.62), 'd': 'B'}),
@@ -291,7 +296,7 @@ P = [
 ]
 
 # channel tracks, bottom to top, with empty slots that keep the first-stage outputs away from their neighbours
-CHANNEL_A = ['outp', 'ibias', 'outn', 'tail', 'pd', 'turn', 'cmtail', 'icmsa', 'icmsb', 'casp', 'casn', 'inp', 'inn']
+CHANNEL_A = ['outp', 'ibias', 'outn', 'tail', 'pd', 'turn', 'cmtail', 'iicm', 'icmsa', 'icmsb', 'casp', 'casn', 'inp', 'inn']
 CHANNEL_B = ['vicm', 'vcm', 'cmsense', 'icms', 'icmr', 'cmfb', 'cmref', None, 'firstp', None, 'vcasc', None, 'firstn', None, 'pbias', 'outp', 'vsink', 'outn']
 
 # rows and channels, bottom to top
@@ -363,7 +368,7 @@ print('ota layout: rows')
 spans = [sum(width(spec[3], spec[4]) + 1.0 + 0.7 * sum(outside(spec)) for spec in row) for row in (N1, N2, P)]
 widest = max(spans)
 n1, n1_end = place_row(N1, N1_BASE, False, N1_RING + 0.92, None, 2.0 + (widest - spans[0]) / 2)
-n2, n2_end = place_row(N2, N2_BASE, False, N2_RING + 0.92, N2_TOP_RING + 0.08, 2.0 + (widest - spans[1]) / 2)
+n2, n2_end = place_row(N2 + N2_END, N2_BASE, False, N2_RING + 0.92, N2_TOP_RING + 0.08, 2.0 + (widest - spans[1]) / 2)
 p, p_end = place_row(P, P_BASE, True, P_RING + 0.92, P_TOP_RING + 0.08, 2.0 + (widest - spans[2]) / 2)
 row_end = max(n1_end, n2_end, p_end) + 2.0
 
