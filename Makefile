@@ -48,7 +48,7 @@ review: rtl layout
 	  done; \
 	done
 
-# each block's shortest bench at the crossed corners, then the loop at the two farthest from k = 1.5
+# each block's shortest bench at the crossed corners, then the loop at the three at 1.08 V and 85 C
 CROSSED := ss_cold_bcs ff_slow_hot_wcs ss_slow_hot sf fs
 CROSSED_BENCHES := ota ehmix quantizer reference comparator_offset comparator_dynamic integrator_wake wake
 crossed: setup rtl layout flow
@@ -61,7 +61,7 @@ crossed: setup rtl layout flow
 	      > $(BUILD)/crossed/$${corner}_$$bench.log 2>&1 || failed="$$failed $$bench@$$corner"; \
 	  done; \
 	done; \
-	for corner in ss_slow_hot ff_slow_hot_wcs; do \
+	for corner in ss_slow_hot ff_slow_hot_wcs tt_slow_hot_wcs; do \
 	  echo "crossed: loop at $$corner"; \
 	  signoff sim benches/crossed.toml loop --corner $$corner -j 3 --out $(BUILD)/crossed/$${corner}_loop \
 	    > $(BUILD)/crossed/$${corner}_loop.log 2>&1 || failed="$$failed loop@$$corner"; \

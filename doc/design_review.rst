@@ -294,6 +294,12 @@ Faults found while closing the corners
      - Not fixed. Three rail variants, a source-node capacitor and a shorter source are recorded
        in ``doc/failures/ehmix-bridge-coupling.md``; a cascoded source is the next step.
      - ``loop`` bench (``compression``), ``ehmix`` bench (``mix_cubic``).
+   * - N7
+     - At tt, 1.08 V, 85 C the reference raised the bridge currents, the virtual grounds sat 144 mV
+       above vicm, and OTA gain fell to 48.1 dB.
+     - serious
+     - Input CM loop tails follow the reference (``ota-gain-low-supply-hot.md``).
+     - ``ota_operating`` bench.
 
 Faults found while building the model, the logic and its flow
 -------------------------------------------------------------

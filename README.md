@@ -118,8 +118,10 @@ machine lacks them, calls `make test`, and prints the CPU seconds of each bench 
 run, which must stay under 12,000.
 
 Longer runs are make targets outside CI: `make crossed` runs each block's shortest bench at the
-crossed corners, the loop at the two crossed corners farthest from k = 1.5, and the leak with its
-leak in phase with the LO, and writes `doc/crossed_corners_table.md`. `make review` runs the benches
+crossed corners, the loop at the three crossed corners at 1.08 V and 85 C, and the leak with its
+leak in phase with the LO, and writes `doc/crossed_corners_table.md`. `make crossings` runs the
+OTA at the macro's operating point at every crossing of 1.08 and 1.32 V with -40 and 85 C at the
+three process corners and writes `doc/supply_crossings_table.md`. `make review` runs the benches
 that no row judges (H-bridge noise, integrator wake-up) at the three corners. `make model` runs the
 model at tt outside sign-off and prints how much each error source costs of the SNDR, `make logic`
 runs the pointer's testbench and reset test, and `make datasheet` writes the datasheet's table and
@@ -146,10 +148,10 @@ are DC-coupled, so a differential DC at the RF port reads as offset.
 | Block | File | Contents |
 |---|---|---|
 | ehmix | `circuits/ehmix.sp`, `circuits/comparator.sp` | rsil summing network, two chopped two-stage comparators with hold latches, two H-bridges of 314 uA with replica switch rails |
-| integrator | `circuits/integrator.sp`, `circuits/ota.sp` | two-stage Miller OTA with resistive-sense output CM loop and the input CM loop on `vsink`, C_int of 3.2 pF and 2 pF virtual-ground capacitors a side |
+| integrator | `circuits/integrator.sp`, `circuits/ota.sp` | two-stage Miller OTA with resistive-sense output CM loop and the input CM loop on `vsink`, whose tails follow the reference as the bridge sources do, C_int of 3.2 pF and 2 pF virtual-ground capacitors a side |
 | quantizer | `circuits/quantizer.sp`, `circuits/strongarm.sp` | three StrongARM latches with SR latches, rsil threshold ladder fed from the DAC's reference, LO squarer, current-starved sampling delay, clock drivers |
 | dac | `circuits/dac.sp` | three H-bridge units with their switch drivers |
-| bias | `circuits/bias.sp`, `circuits/bias_rsil.sp` | switched-capacitor reference for the DAC and mixer currents, 10 uA mirrors from iref, vcm and vicm dividers, PMOS headers that cut each block's supply in power-down; `bias_rsil.sp` is the rsil variant for operating-point benches |
+| bias | `circuits/bias.sp`, `circuits/bias_rsil.sp` | switched-capacitor reference for the DAC, mixer and input CM loop currents, 10 uA mirrors from iref, vcm and vicm dividers, PMOS headers that cut each block's supply in power-down; `bias_rsil.sp` is the rsil variant for operating-point benches |
 | dwa_pointer | `rtl/dwa_pointer.sv` | data-weighted-averaging pointer, co-simulated in the benches through `benches/dwa_pointer_cosim.sp`; the wake deck measures its power-down leakage with its routed netlist as the kit's standard cells (`make flow`) |
 | model | `model/ottava.sv` | real-number model of the loop, with the pointer's RTL inside, for the SNDR |
 | top | `circuits/ottava.sp` | the blocks above and the clk_out driver |
@@ -189,6 +191,7 @@ loop` simulates the OTA's schematic.
 | offset | `benches/loop.py` | RF off, one mismatch sample a run, 4 + 8 cycles, corrected mean |
 | wake | `benches/wake.sp` | power-down current, then the output common mode and the DAC unit current from pd release, reference started from zero |
 | ota | `benches/ota.sp` | OTA open loop in its integrator load, and each CM loop broken on its own |
+| ota_operating | `benches/ota_operating.sp` | OTA open loop at the macro's operating point: the reference's settled currents into the real mixer and DAC, virtual grounds where the input CM loop holds them |
 | ehmix | `benches/ehmix.sp` | mixer into the integrator, in-phase sweep 0 to 125 mV, cubic term and steering headroom |
 | quantizer | `benches/quantizer.sp` | thresholds, their spacing, the code step and k at the same corner, decision time |
 | comparator_offset | `benches/comparator_offset.sp` | chopped comparator's residual offset at its summing node |

@@ -50,8 +50,8 @@ the baseband by decimating the code stream, for example with a sinc filter to 25
 | Load on each output | 50 fF on q0 to q2, 0.5 pF on clk_out |
 
 The inputs are DC-coupled, so a differential DC voltage at the RF port reads as offset. The LO
-must run before pd falls, because the switched-capacitor reference that sets the DAC and mixer
-currents is clocked from it.
+must run before pd falls, because the switched-capacitor reference that sets the DAC, mixer and
+input common-mode loop currents is clocked from it.
 
 ## Power-down and wake-up
 
