@@ -1,18 +1,19 @@
 # Crossed corners
 
-The locked corners are tt, ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The specification's ranges also allow the crossings below, which `benches/crossed.toml` adds for runs outside CI (`make crossed`). The loop bench runs at the two crossings whose quantizer gain lies farthest from the design value of 1.5, and the leak bench runs once at tt with its leak in phase with the LO.
+The locked corners are tt, ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The specification's ranges also allow the crossings below, which `benches/crossed.toml` adds for runs outside CI (`make crossed`). The loop bench runs at the three crossings at 1.08 V and 85 C, where the reference gives the bridges most current, and the leak bench runs once at tt with its leak in phase with the LO. At tt_slow_hot_wcs only the loop, the mixer and the OTA at the macro's operating point were run.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
 | ss_cold_bcs | ss | 1.08 V | -40 C | bcs |
 | ff_slow_hot_wcs | ff | 1.08 V | 85 C | wcs |
 | ss_slow_hot | ss | 1.08 V | 85 C | wcs |
+| tt_slow_hot_wcs | tt | 1.08 V | 85 C | wcs |
 | sf | sf | 1.2 V | 27 C | typical |
 | fs | fs | 1.2 V | 27 C | typical |
 
 ## Results
 
-Block benches ran at each crossed corner with `make crossed`'s commands (`signoff sim benches/crossed.toml BENCH --corner C --samples 0`), on 2026-12-21. The OTA, quantizer, reference and integrator_wake figures come from commit e962687, the mixer and comparator figures from the replica-rail mixer of commit b602717; the loop ran on both commit e962687, whose mixer still had its narrow-diode rails, and the present design of commit 04c4243. Every figure comes from the schematic with the extracted OTA.
+Block benches ran at each crossed corner with `make crossed`'s commands (`signoff sim benches/crossed.toml BENCH --corner C --samples 0`), on 2026-12-21. The OTA, quantizer, reference and integrator_wake figures come from commit e962687, the mixer and comparator figures from the replica-rail mixer of commit b602717. The loops at the three crossings at 1.08 V and 85 C, the quantizer at ss_slow_hot and the mixer and OTA at tt_slow_hot_wcs ran on 2026-12-22 on commit d51b87a, whose input common-mode loop takes its tails from the reference. Every figure comes from the schematic with the extracted OTA. `doc/crossed_corners_table.md` holds the runs of 2026-12-21.
 
 | Corner | What failed | Figure |
 |---|---|---|
@@ -21,17 +22,20 @@ Block benches ran at each crossed corner with `make crossed`'s commands (`signof
 | ff_slow_hot_wcs | quantizer_gain, code_step | k 1.274 (met), code step 241.9 mV against at most 240 |
 | ff_slow_hot_wcs | steering_saturation | -72.7 mV: the PMOS side has about 5 mV to share between source and switch |
 | ff_slow_hot_wcs | comparator_offset bench | no figure: the comparator never tripped on the bench's slow ramp, while it switched in the mixer bench (mix_slope_ratio 0.910) |
-| ff_slow_hot_wcs | loop | on the present design (commit 04c4243) no deck stopped, but the means were -0.057 and +0.323 of full scale at 50 and 100 mV (conversion_monotonic 0), with 24 two-level code jumps and the integrator running to +1.0 V in the 100 mV tone; with the narrow-diode rails of commit e962687 the 50 mV deck had stopped at all three step limits |
-| ss_slow_hot | quantizer_gain | k 1.064 against 1.2 to 1.8 (code step 193.6 mV, spacing 182.1 mV) |
+| ff_slow_hot_wcs | loop | not monotonic: means -0.188 and +0.823 of full scale at 50 and 100 mV, 32 two-level code jumps, and a code step fit of 106 mV in the 100 mV tone against 259 mV in the others, so the loop is not stable there |
 | ss_slow_hot | steering_saturation | -57.9 mV |
-| ss_slow_hot | loop | no conversion on both designs: the same codes 2, 1, 1, 2 at 0, 50 and 100 mV (means 0.0000), because the virtual grounds sat 290 mV above vicm (doc/failures/loop-slow-hot.md) |
+| ss_slow_hot | loop | converts and is monotonic, but with a slope ratio of 0.234 (means 0.000, 0.078 and 0.172 of full scale at 0, 50 and 100 mV), against 0.84 to 1.14, and 13 code jumps |
+| tt_slow_hot_wcs | steering_saturation | -68.9 mV: the PMOS switches lose saturation |
+| tt_slow_hot_wcs | loop | no conversion: the 50 mV tone alternates codes 1 and 2 (mean -0.016 of full scale), and in the 100 mV tone the integrator runs to +1.05 V and every code after settling is 3, so the bench stopped at its code step fit |
 | sf, fs | nothing | every block figure met; k 1.461 and 1.462 |
 
 What held everywhere: the wake-up (below), the OTA on its extracted netlist (unity gain 245 to 294 MHz, phase margin 63.8 to 84.4 degrees, CM loops 66.7 to 89.9 degrees), the mixer's conversion slope (0.910 to 1.007 of its design) and the integrator's wake-up (within 0.34 mV of final 400 ns after release). The leak bench at tt with the 20 mV leak in phase with the LO read a mean of +0.00007 of full scale (`signoff sim benches/crossed.toml leak_in_phase --corner tt`), against -0.0014 with the leak in quadrature in the CI run.
 
-Two of the failures share one cause. The switched-capacitor reference gives the unit and mixer currents 1.36 to 1.5 times their typical value when the capacitors are at wcs and the transistors are hot, and the OTA's input common-mode loop cannot make the sinks follow; both the loop at ss_slow_hot and k there depend on it (doc/failures/ota-input-cm-range.md). The wake deck ran at every crossed corner on the design of commit 04c4243 and met its rows there: common-mode error 2.01, 1.61, 2.35, 0.31 and 0.50 mV and DAC unit error 0.41, 0.49, 0.93, 0.044 and 0.034 % (ss_cold_bcs, ff_slow_hot_wcs, ss_slow_hot, sf, fs), power-down current at most 0.562 uA.
+The loop failures at 1.08 V and 85 C share one cause. The switched-capacitor reference gives the unit and mixer currents 1.36 to 1.5 times their typical value when the capacitors are at wcs and the transistors are hot (15.28 uA at tt_slow_hot_wcs against 10.95 uA at tt), and the mixer's PMOS sources and switches then run out of drain voltage at the low supply, as the steering margins above show. The input common-mode loop follows the reference, so the virtual grounds stay near vicm there: `benches/ota_operating.sp` read them 74 mV above vicm at ss_slow_hot and 49 mV above at tt_slow_hot_wcs, with an OTA gain of 51.8 and 54.4 dB. At ss_slow_hot the quantizer bench read k = 1.250 and a code step of 227.6 mV, both met. The wake deck ran at every crossed corner on the design of commit 04c4243 and met its rows there: common-mode error 2.01, 1.61, 2.35, 0.31 and 0.50 mV and DAC unit error 0.41, 0.49, 0.93, 0.044 and 0.034 % (ss_cold_bcs, ff_slow_hot_wcs, ss_slow_hot, sf, fs), power-down current at most 0.562 uA.
 
-A higher-gain input common-mode loop, drawn and extracted, was tried again on commit 6fd0196: it held the virtual grounds within 56 mV of vicm for 0.5 to 1.6 times the typical sink current, met every OTA row at every locked and crossed corner, gave k = 1.314 at ss_slow_hot and kept the wake-up within 1.89 mV. The loop at ss_slow_hot then converted, but with a slope ratio of 0.221 and monotonic means of 0.0004, 0.0852 and 0.1710 of full scale (`signoff sim benches/crossed.toml loop --corner ss_slow_hot -j 2`), and its operating point failed in the mixer bench at ss_cold, so it was not taken. A mixer bench at ss_slow_hot fed with the mixer's real 14.86 uA read a steering margin of -300 mV, so the mixer's PMOS sources and switches are the remaining limit there (`doc/failures/ota-input-cm-range.md`).
+## Supply and temperature crossings of the OTA
+
+`make crossings` runs the OTA at the macro's operating point (`benches/ota_operating.sp`) at 1.08 and 1.32 V and -40 and 85 C with tt, ss and ff transistors, the passives of tt, ss_cold (wcs) and ff_hot (bcs) in turn. On commit d51b87a the OTA row held at all twelve crossings: gain 51.8 to 61.0 dB, unity gain 256 to 332 MHz and phase margin 62.8 to 82.5 degrees, with the virtual grounds 9 mV below to 74 mV above vicm. The lowest gain is at ss, 1.08 V and 85 C. `doc/supply_crossings_table.md` holds every figure.
 
 ## Tables
 

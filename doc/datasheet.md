@@ -175,15 +175,16 @@ sits behind the logic header in the power-down figure.
 ## Limitations
 
 A row that is not met is marked in the table and listed with its best figure in
-`signoff/pending`. Three rows are not met, and the loop fails at two crossed corners:
+`signoff/pending`. Three rows are not met, and the loop fails at three crossed corners:
 
 | Row | What limits it |
 |---|---|
 | sndr | comparator and H-bridge noise and the mixer's compression, as above |
 | conversion_compression | the mixer's PMOS sources and switches share about 80 mV of headroom, and c follows the sources' drain margin |
 | code_jumps | a first-order loop with half a period of DAC delay jumps two levels at some inputs for k above about 1.3; at ff_hot the 50 mV tone runs a limit cycle whose mean is still right |
-| (crossed corners) | at ss, 1.08 V and 85 C with wcs passives the loop does not convert, and at ff, 1.08 V and 85 C with wcs passives it is not stable (`doc/crossed_corners.md`) |
+| (crossed corners) | at 1.08 V and 85 C with wcs passives the mixer's PMOS sources and switches run out of headroom: at ss the loop converts at a quarter of its slope, at tt it fails to convert, and at ff it is not stable (`doc/crossed_corners.md`) |
 
 The last is outside the three corners of the table but inside the specification's supply and
-temperature range, so do not use the macro at a slow or fast process corner with a low supply at
-85 C until it is fixed.
+temperature range, so do not use the macro at a low supply at 85 C, at any process corner, until
+it is fixed. The OTA itself meets its row at every crossing of 1.08 and 1.32 V with -40 and 85 C
+at tt, ss and ff (`doc/supply_crossings_table.md`).

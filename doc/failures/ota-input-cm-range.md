@@ -12,7 +12,7 @@ The range also ends at the amplifier's input. A copy of the OTA bench under `bui
 
 ## Fix
 
-Not fixed in the design, which keeps the diode-loaded loop. The boosted loop below meets every OTA, quantizer and wake-up figure, but its operating point does not converge in the mixer bench at ss_cold (ota-boost-operating-point.md), so it is not in the OTA yet.
+The loop keeps its diode loads, and its tails now mirror a copy of the reference, as the bridge sources do (ota-gain-low-supply-hot.md). The sinks then follow the sources at every corner, and the amplifier trims only their mismatch. On commit d51b87a the operating-point bench (`make crossings`) read the virtual grounds 74 mV above vicm at ss, 1.08 V and 85 C with wcs passives, where the reference gives 14.96 uA, and the quantizer bench read k = 1.250 at ss_slow_hot. The boosted loop below, measured before, was not taken, because its operating point does not converge in the mixer bench at ss_cold (ota-boost-operating-point.md).
 
 ### Boosted loop, measured again
 

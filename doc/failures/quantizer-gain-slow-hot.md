@@ -10,6 +10,6 @@ The switched-capacitor reference delivers 1.36 times its typical current at this
 
 ## Fix
 
-Not fixed in the DAC or the bias block. Wider unit sources moved k from 1.150 to 1.171 only, because the sinks set the step. The best figure is 1.182. The input common-mode loop needs the range to carry 1.5 times the typical sink current, about 60 uA into its vsink diode, at 1.08 V and 85 C.
+Wider unit sources moved k from 1.150 to 1.171 only, because the sinks set the step. The input common-mode loop's tails now follow the reference (ota-gain-low-supply-hot.md), so the loop carries the sinks at the reference's current, and on commit d51b87a `signoff sim benches/crossed.toml quantizer --corner ss_slow_hot --samples 0 -j 1` read k = 1.250 and a code step of 227.6 mV, both met.
 
 With the boosted input common-mode loop of ota-input-cm-range.md in the OTA (extracted), the same bench read k = 1.314 and a code step of 239.1 mV at ss_slow_hot, both met. That loop is not in the OTA yet (ota-boost-operating-point.md).
