@@ -13,3 +13,5 @@ The input common-mode loop's tails were copies of the OTA's 10 uA bias, so the l
 The bias block gives a fourth filtered copy of the reference (`ib_icm`, matched to the DAC and mixer copies) and the loop's tails mirror it, so the sinks follow the sources at every corner and the loop only trims their mismatch. The OTA gained the port `iicm`, a diode and a power-down pull-down, drawn at the end of the second NMOS row. On the extracted OTA of commit d51b87a the same bench read 54.77 dB, with the virtual grounds 35 mV above vicm, 140 mV of cascode Vds, 258 MHz of unity gain and 71.7 degrees of phase margin. The OTA bench's figures at the three locked corners did not move (gain 58.34, 60.00 and 56.96 dB). Its input common-mode loop now crosses at 13.2 to 13.6 MHz with 78.6 to 88.6 degrees of margin, against 16.5 to 17.1 MHz and 66.6 to 78.8 degrees before, because the tails' gate line no longer carries the OTA's large mirror capacitance.
 
 A wider cascode bias diode (1.5 um against 0.5 um), which moves Vds from the input pair to the cascodes, was tried first on the schematic OTA. It left the pair at 58 mV and read 45.7 dB and 172 MHz at tt, 1.08 V, 85 C, so it was not kept.
+
+The loop bench on commit d51b87a converted at tt, 1.08 V, 85 C (`signoff sim signoff/ottava.toml loop --corner tt --at vdd=1.08 --at temp=85 -j 3`): monotonic, raw means of 0.000, 0.359 and 0.714 of full scale at 0, 50 and 100 mV, a slope ratio of 0.885 (0.899 from the corrected means), compression 0.0070 and 13 code jumps. At tt it read a slope ratio of 0.9505 (0.9896 corrected), compression 0.039 and 8 code jumps. The lower virtual grounds give the mixer's PMOS sources more drain voltage, which lowers the compression, and the raw 128-code slope sits up to about 0.05 from the corrected one (loop-slope-typical.md).
