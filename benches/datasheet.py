@@ -105,6 +105,17 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
+def conditions(row):
+    """The supply and temperature that a row's 'at' sets, in words, or an empty string."""
+    at = row.get("at", {})
+    words = []
+    if "vdd" in at:
+        words.append(f"{at['vdd']:g} V")
+    if "temp" in at:
+        words.append(f"{at['temp']:g} C")
+    return f" (at {', '.join(words)})" if words else ""
+
+
 def table(run):
     """Markdown table of every row: limit, figure at each corner, margin and source."""
     if not (run / "report.json").is_file():
@@ -130,6 +141,7 @@ def table(run):
                 found = figures(log)
                 if figure in found:
                     cells[corner] = found[figure]
+        name += conditions(row)
         if row.get("stretch"):
             name += " (stretch)"
         if cells:

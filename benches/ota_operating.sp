@@ -40,9 +40,9 @@ vmetericm ibicmsc icmin 0
 XMicm icmin icmin 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * operating-point variant of the bias block for the OTA's current, vcm, vicm and the block headers
-* Its mixer, DAC and input common-mode lines end in diodes, and bench sources at the measured currents stand in. The
-* mixer takes its supply through 5 ohm, since on the bias block's header the operating point does not
-* converge at ss_cold.
+* Its mixer, DAC and input common-mode lines end in diodes, and bench sources at the measured
+* currents stand in. The mixer takes its supply through 5 ohm, since on the bias block's header the
+* operating point does not converge at ss_cold.
 vbenchop vbenchop 0 {vdd*powered}
 isetop isetop_gate 0 {10u*powered}
 XMbench_opdiode isetop_gate isetop_gate vbenchop vbenchop sg13_lv_pmos w=20u l=2u
@@ -147,6 +147,12 @@ echo "mix_ua = $&mix_ua"
 echo "dac_ua = $&dac_ua"
 echo "icm_ua = $&icm_ua"
 echo "drift_pct = $&drift_pct"
+
+* An unsettled reference would give the bridges the wrong currents, so stop before any figure.
+if drift_pct > 0.5
+  echo "error: the reference has not settled, drift $&drift_pct % over two periods"
+  quit 1
+end
 
 * operating point at those currents
 alterparam ibias_mix = $&mix

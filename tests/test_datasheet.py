@@ -41,6 +41,17 @@ class Margin(unittest.TestCase):
         self.assertLess(datasheet.margin({"min": 50.0}, [49.0]), 0)
 
 
+class Conditions(unittest.TestCase):
+    def test_supply_and_temperature(self):
+        self.assertEqual(datasheet.conditions({"at": {"vdd": 1.08, "temp": 85}}), " (at 1.08 V, 85 C)")
+
+    def test_temperature_alone(self):
+        self.assertEqual(datasheet.conditions({"at": {"temp": -40}}), " (at -40 C)")
+
+    def test_no_conditions(self):
+        self.assertEqual(datasheet.conditions({"name": "ota_gain"}), "")
+
+
 class Logs(unittest.TestCase):
     def test_reads_figures_and_skips_other_lines(self):
         with tempfile.TemporaryDirectory() as folder:
