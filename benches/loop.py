@@ -57,6 +57,9 @@ Cpinclk clk_out 0 500f
 .ic v(xdut.xmix.bp)=0 v(xdut.xmix.bn)={{vdd}} v(xdut.xmix.xcmpb.ln)={{vdd}} v(xdut.xmix.xcmpb.lp)=0
 * and with the switched-capacitor reference at its settled state, from the start deck
 {reference}
+* Guess the OTA's turn node near the tail's level. From zero it floated in the first Newton steps,
+* and the 100 mV deck at ss_cold stopped on a singular matrix there.
+.nodeset v(xdut.xint.xota.turn)={{0.55*vdd-0.35}}
 
 * Every node gets 1e12 ohm to ground, because the extracted OTA's rsil bodies and dummy poly bars
 * are held by capacitance alone, and at ss_cold the operating point failed without it.

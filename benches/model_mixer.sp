@@ -46,7 +46,10 @@ rrfp rfp_src rf_p 50
 rrfn rfn_src rf_n 50
 
 * clk as the quantizer sends it, rising 5 ns after each rising LO zero crossing, or held low
-vclk clk_src 0 pulse({vdd*running} 0 15n 100p 100p 19.9n 40n)
+* Held low, it starts high and falls at 2 ns, so that every run starts from the operating point of
+* the same chop state. Started low, the operating point did not converge at ss_cold.
+vclk clk_mid 0 pulse({vdd*running} 0 15n 100p 100p 19.9n 40n)
+vclkhold clk_src clk_mid pwl(0 {vdd*(1-running)} 2n {vdd*(1-running)} 2.1n 0)
 rclk clk_src clk 300
 cclk clk 0 50f
 
