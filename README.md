@@ -26,7 +26,7 @@ are chopped by the sampling clock, so their static offset leaves the duty cycle.
 
 ## Results
 
-The figures below come from one run: `.ci/run` on a clean clone of commit c63c45c, 2026-12-21,
+The figures below come from one run: `.ci/run` on a clean clone of commit 9dc0efa, 2026-12-22,
 on 8 cores (`make test`, which ran `signoff run` on `signoff/ota.toml` and
 `signoff/ottava.toml`). Its verdicts were SIGNOFF PASS for the OTA and SIGNOFF OPEN for the macro:
 every miss is on the pending list. The OTA is its extracted layout (capacitance only) in every
@@ -41,51 +41,51 @@ limit where the limit is not zero.
 | Row | Limit | tt | ss_cold | ff_hot | Margin | From |
 |---|---|---|---|---|---|---|
 | conversion_monotonic | at least 1 | 1 | 1 | 1 | met | schematic, OTA extracted |
-| conversion_slope | 0.84 to 1.14 | 0.9766 | 1.029 | 0.9505 | 10 % | schematic, OTA extracted |
-| conversion_slope_typical | 0.95 to 1.05 | 0.9766 |  |  | 3 % | schematic, OTA extracted |
+| conversion_slope | 0.84 to 1.14 | 0.9635 | 1.029 | 0.9505 | 10 % | schematic, OTA extracted |
+| conversion_slope_typical | 0.95 to 1.05 | 0.9635 |  |  | 1 % | schematic, OTA extracted |
 | loop_delay | at most 40 ns | 21.16 | 21.12 | 21.29 | 47 % | schematic, OTA extracted |
-| lo_leak | -0.02 to 0.02 | -0.00224 | 0.00082 | -0.00132 | 89 % | schematic, OTA extracted |
-| offset (sigma of 20) | at most 3 mV | 1.958 |  |  | 35 % | schematic, OTA extracted |
+| lo_leak | -0.02 to 0.02 | -0.00193 | -0.00015 | -0.00094 | 90 % | schematic, OTA extracted |
+| offset (sigma of 20) | at most 3 mV | 1.653 |  |  | 45 % | schematic, OTA extracted |
 | ota_gain | at least 50 dB | 58.34 | 60 | 56.96 | 14 % | extracted |
-| ota_unity_gain | at least 200 MHz | 286.5 | 292 | 279.8 | 40 % | extracted |
-| ota_phase_margin | at least 55 deg | 73.11 | 74.56 | 73.89 | 33 % | extracted |
-| cmfb_phase_margin | at least 45 deg | 82.98 | 85.23 | 79.54 | 77 % | extracted |
-| input_cm_phase_margin | at least 45 deg | 73.11 | 78.75 | 66.6 | 48 % | extracted |
-| wake_common_mode | at most 10 mV | 0.2718 | 1.724 | 0.4136 | 83 % | schematic, OTA extracted |
+| ota_unity_gain | at least 200 MHz | 286.5 | 292.1 | 279.8 | 40 % | extracted |
+| ota_phase_margin | at least 55 deg | 73.11 | 74.57 | 73.89 | 33 % | extracted |
+| cmfb_phase_margin | at least 45 deg | 82.94 | 85.21 | 79.47 | 77 % | extracted |
+| input_cm_phase_margin | at least 45 deg | 84.27 | 88.6 | 78.55 | 75 % | extracted |
+| wake_common_mode | at most 10 mV | 0.3038 | 1.812 | 0.956 | 82 % | schematic, OTA extracted |
 | power_down_current | at most 2 uA |  |  | 0.6023 | 70 % | schematic, OTA extracted |
-| active_power | at most 4 mW | 2.969 |  |  | 26 % | schematic, OTA extracted |
-| sndr | at least 55 dB | 48.84 | 51.49 | 47.46 | **unmet** | model |
-| sndr_stretch (stretch) | at least 60 dB | 48.84 | 51.49 | 47.46 | **unmet** | model |
-| model_agreement | at most 10 % | 1.171 | 5.897 | 3.16 | 41 % | model |
+| active_power | at most 4 mW | 2.983 |  |  | 25 % | schematic, OTA extracted |
+| sndr | at least 55 dB | 48.95 | 51.18 | 46.96 | **unmet** | model |
+| sndr_stretch (stretch) | at least 60 dB | 48.95 | 51.18 | 46.96 | **unmet** | model |
+| model_agreement | at most 10 % | 1.78 | 5.82 | 3.015 | 42 % | model |
 | logic_bench | at most 0 | 0 |  |  | met | RTL |
 | logic_reset | at most 0 | 0 |  |  | met | RTL |
 | flow_violations | at most 0 | 0 |  |  | met | layout of the pointer |
 | flow_setup_slack | at least 0 ns | 13.75 |  |  | 13.75 ns | layout of the pointer |
 | flow_hold_slack | at least 0 ns | 0.1506 |  |  | 0.1506 ns | layout of the pointer |
 | flow_derate | at least 5 % | 5 |  |  | met | layout of the pointer |
-| conversion_compression | at most 0.01 | 0.04633 | 0.02397 | 0.05819 | **unmet** | schematic, OTA extracted |
-| code_jumps | at most 0 | 10 | 2 | 28 | **unmet** | schematic, OTA extracted |
-| quantizer_gain | 1.2 to 1.8 | 1.46 | 1.442 | 1.532 | 15 % | schematic, OTA extracted |
-| code_step | 160 to 240 mV | 204.6 | 172.5 | 225.4 | 6 % | schematic, OTA extracted |
-| reference_wake | at most 1 % | 0.04041 | 0.07343 | 0.04678 | 93 % | schematic, OTA extracted |
+| conversion_compression | at most 0.01 | 0.03833 | 0.02429 | 0.05863 | **unmet** | schematic, OTA extracted |
+| code_jumps | at most 0 | 8 | 6 | 28 | **unmet** | schematic, OTA extracted |
+| quantizer_gain | 1.2 to 1.8 | 1.462 | 1.452 | 1.526 | 15 % | schematic, OTA extracted |
+| code_step | 160 to 240 mV | 204.8 | 173.7 | 224.4 | 6 % | schematic, OTA extracted |
+| reference_wake | at most 1 % | 0.04369 | 0.05532 | 0.03913 | 94 % | schematic, OTA extracted |
 | comparator_offset (sigma of 20) | at most 0.35 mV | 0.001215 |  |  | 100 % | schematic |
 | comparator_dynamic_offset (sigma of 20) | at most 0.8 mV | 0.6873 |  |  | 14 % | schematic |
-| steering_saturation | at least 0 mV | 26.76 | 15.35 | 21.89 | 15.35 mV | schematic, OTA extracted |
+| ota_gain_operating (at 1.08 V, 85 C) | at least 50 dB | 54.77 |  |  | 10 % | schematic, OTA extracted |
+| steering_saturation | at least 0 mV | 25.63 | 15.27 | 19.85 | 15.27 mV | schematic, OTA extracted |
 
 Verdict of the run: SIGNOFF OPEN.
 <!-- end of results -->
 
 The slope figures come from raw means of 128 codes after 32 settling cycles, as the specification
-defines them. The run took 10,409 CPU seconds in all against the project's limit of 12,000: the
-loop benches 5,534, the offset bench 1,616, the wake decks 743, the model bench 512 of ngspice
-(its Icarus runs are in the whole-run figure), the quantizer bench 340 and the leak bench 240. The
-same design without the model, logic and flow took 12,981 CPU seconds in a run made while other
-simulations shared the machine, so the CPU time of a run moves by about a quarter with the load
-(`doc/failures/loop-run-time.md`). A second clean-clone `.ci/run` of commit a6b1340, which
-differs from c63c45c in documents, the datasheet generator, the pending list and the wake bench's as_printed key, printed every figure
-of the table again unchanged and took 10,454 CPU seconds, and a third, of commit 5d70bf4 (documents
-only since then), did the same in 9,809 CPU seconds on a quiet machine. The crossed corners are summarised in `doc/crossed_corners.md`,
-and the datasheet is `doc/datasheet.md`.
+defines them. The run took 21,730 CPU seconds in all, over the project's limit of 12,000: the loop
+benches 11,480, the offset bench 3,552, the wake decks 1,473, the model bench 1,043 of ngspice (its
+Icarus runs are in the whole-run figure), the quantizer bench 752 and the leak bench 524. Three
+clean-clone runs on 2026-12-21 of the design before its input common-mode loop took its tails from
+the reference took 9,809 to 10,454 CPU seconds, the loop benches 5,534 of them in the run of commit
+c63c45c. On 2026-12-22 the quantizer deck of both designs, run side by side at tt, took 92.1 and
+91.1 seconds of transient analysis, so the change did not slow that deck. The overrun stands on
+the pending list. The crossed corners are summarised in `doc/crossed_corners.md`, and the
+datasheet is `doc/datasheet.md`.
 
 ![Conversion at the three corners](doc/conversion.png)
 

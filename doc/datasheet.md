@@ -64,9 +64,9 @@ itself needs a few tens of cycles more to settle, and the conversion figures bel
 ## Results
 
 The table below holds every row of the specification and the project's own rows, with each
-row's figure at each corner, from one run: `.ci/run` on a clean clone of commit c63c45c on
-2026-12-21 (8 cores), which ran `signoff run` on both configurations in `signoff/`. Its verdicts
-were SIGNOFF PASS for the OTA and SIGNOFF OPEN for the macro, and it took 10,409 CPU seconds. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
+row's figure at each corner, from one run: `.ci/run` on a clean clone of commit 9dc0efa on
+2026-12-22 (8 cores), which ran `signoff run` on both configurations in `signoff/`. Its verdicts
+were SIGNOFF PASS for the OTA and SIGNOFF OPEN for the macro, and it took 21,730 CPU seconds. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). The margin is the worst corner's distance
 from the limit as a fraction of the limit. "Schematic, OTA extracted" means a transistor
 simulation of the blocks' schematics with the OTA's extracted layout (capacitance only); the
@@ -76,36 +76,37 @@ mismatch rows list the sigma over 20 fixed seeds at tt.
 | Row | Limit | tt | ss_cold | ff_hot | Margin | From |
 |---|---|---|---|---|---|---|
 | conversion_monotonic | at least 1 | 1 | 1 | 1 | met | schematic, OTA extracted |
-| conversion_slope | 0.84 to 1.14 | 0.9766 | 1.029 | 0.9505 | 10 % | schematic, OTA extracted |
-| conversion_slope_typical | 0.95 to 1.05 | 0.9766 |  |  | 3 % | schematic, OTA extracted |
+| conversion_slope | 0.84 to 1.14 | 0.9635 | 1.029 | 0.9505 | 10 % | schematic, OTA extracted |
+| conversion_slope_typical | 0.95 to 1.05 | 0.9635 |  |  | 1 % | schematic, OTA extracted |
 | loop_delay | at most 40 ns | 21.16 | 21.12 | 21.29 | 47 % | schematic, OTA extracted |
-| lo_leak | -0.02 to 0.02 | -0.00224 | 0.00082 | -0.00132 | 89 % | schematic, OTA extracted |
-| offset (sigma of 20) | at most 3 mV | 1.958 |  |  | 35 % | schematic, OTA extracted |
+| lo_leak | -0.02 to 0.02 | -0.00193 | -0.00015 | -0.00094 | 90 % | schematic, OTA extracted |
+| offset (sigma of 20) | at most 3 mV | 1.653 |  |  | 45 % | schematic, OTA extracted |
 | ota_gain | at least 50 dB | 58.34 | 60 | 56.96 | 14 % | extracted |
-| ota_unity_gain | at least 200 MHz | 286.5 | 292 | 279.8 | 40 % | extracted |
-| ota_phase_margin | at least 55 deg | 73.11 | 74.56 | 73.89 | 33 % | extracted |
-| cmfb_phase_margin | at least 45 deg | 82.98 | 85.23 | 79.54 | 77 % | extracted |
-| input_cm_phase_margin | at least 45 deg | 73.11 | 78.75 | 66.6 | 48 % | extracted |
-| wake_common_mode | at most 10 mV | 0.2718 | 1.724 | 0.4136 | 83 % | schematic, OTA extracted |
+| ota_unity_gain | at least 200 MHz | 286.5 | 292.1 | 279.8 | 40 % | extracted |
+| ota_phase_margin | at least 55 deg | 73.11 | 74.57 | 73.89 | 33 % | extracted |
+| cmfb_phase_margin | at least 45 deg | 82.94 | 85.21 | 79.47 | 77 % | extracted |
+| input_cm_phase_margin | at least 45 deg | 84.27 | 88.6 | 78.55 | 75 % | extracted |
+| wake_common_mode | at most 10 mV | 0.3038 | 1.812 | 0.956 | 82 % | schematic, OTA extracted |
 | power_down_current | at most 2 uA |  |  | 0.6023 | 70 % | schematic, OTA extracted |
-| active_power | at most 4 mW | 2.969 |  |  | 26 % | schematic, OTA extracted |
-| sndr | at least 55 dB | 48.84 | 51.49 | 47.46 | **unmet** | model |
-| sndr_stretch (stretch) | at least 60 dB | 48.84 | 51.49 | 47.46 | **unmet** | model |
-| model_agreement | at most 10 % | 1.171 | 5.897 | 3.16 | 41 % | model |
+| active_power | at most 4 mW | 2.983 |  |  | 25 % | schematic, OTA extracted |
+| sndr | at least 55 dB | 48.95 | 51.18 | 46.96 | **unmet** | model |
+| sndr_stretch (stretch) | at least 60 dB | 48.95 | 51.18 | 46.96 | **unmet** | model |
+| model_agreement | at most 10 % | 1.78 | 5.82 | 3.015 | 42 % | model |
 | logic_bench | at most 0 | 0 |  |  | met | RTL |
 | logic_reset | at most 0 | 0 |  |  | met | RTL |
 | flow_violations | at most 0 | 0 |  |  | met | layout of the pointer |
 | flow_setup_slack | at least 0 ns | 13.75 |  |  | 13.75 ns | layout of the pointer |
 | flow_hold_slack | at least 0 ns | 0.1506 |  |  | 0.1506 ns | layout of the pointer |
 | flow_derate | at least 5 % | 5 |  |  | met | layout of the pointer |
-| conversion_compression | at most 0.01 | 0.04633 | 0.02397 | 0.05819 | **unmet** | schematic, OTA extracted |
-| code_jumps | at most 0 | 10 | 2 | 28 | **unmet** | schematic, OTA extracted |
-| quantizer_gain | 1.2 to 1.8 | 1.46 | 1.442 | 1.532 | 15 % | schematic, OTA extracted |
-| code_step | 160 to 240 mV | 204.6 | 172.5 | 225.4 | 6 % | schematic, OTA extracted |
-| reference_wake | at most 1 % | 0.04041 | 0.07343 | 0.04678 | 93 % | schematic, OTA extracted |
+| conversion_compression | at most 0.01 | 0.03833 | 0.02429 | 0.05863 | **unmet** | schematic, OTA extracted |
+| code_jumps | at most 0 | 8 | 6 | 28 | **unmet** | schematic, OTA extracted |
+| quantizer_gain | 1.2 to 1.8 | 1.462 | 1.452 | 1.526 | 15 % | schematic, OTA extracted |
+| code_step | 160 to 240 mV | 204.8 | 173.7 | 224.4 | 6 % | schematic, OTA extracted |
+| reference_wake | at most 1 % | 0.04369 | 0.05532 | 0.03913 | 94 % | schematic, OTA extracted |
 | comparator_offset (sigma of 20) | at most 0.35 mV | 0.001215 |  |  | 100 % | schematic |
 | comparator_dynamic_offset (sigma of 20) | at most 0.8 mV | 0.6873 |  |  | 14 % | schematic |
-| steering_saturation | at least 0 mV | 26.76 | 15.35 | 21.89 | 15.35 mV | schematic, OTA extracted |
+| ota_gain_operating (at 1.08 V, 85 C) | at least 50 dB | 54.77 |  |  | 10 % | schematic, OTA extracted |
+| steering_saturation | at least 0 mV | 25.63 | 15.27 | 19.85 | 15.27 mV | schematic, OTA extracted |
 
 Verdict of the run: SIGNOFF OPEN.
 <!-- end of results -->
@@ -153,14 +154,14 @@ band and injected into the model as white noise of the same in-band power. The m
 gain at 100 mV is compared with a short transistor run of the whole macro at each corner (row
 model_agreement).
 
-The model reads 48.8, 51.5 and 47.5 dB at tt, ss_cold and ff_hot, where 55 dB is required, so
+The model reads 49.0, 51.2 and 47.0 dB at tt, ss_cold and ff_hot, where 55 dB is required, so
 the SNDR row is not met. In the same run the block decks at tt gave 227 uV of comparator noise
 at the summing node (70 uV was budgeted), 12.7 nA of H-bridge noise in band and a mixer cubic
-term of 0.0136 in full scale. A run of the model at tt with one error source left out at a time
+term of 0.0132 in full scale. A run of the model at tt with one error source left out at a time
 (`make model`, schematic OTA) gave 60 dB for quantization and the limiters alone, and the
 comparator noise, the H-bridge noise and the cubic term each took about as much again, so the mixer must be made quieter and more
 linear before the SNDR row can be met. The model's conversion gain agrees with the transistors
-within 1.2, 5.9 and 3.2 % at the three corners.
+within 1.8, 5.8 and 3.0 % at the three corners.
 
 ## Pointer logic
 
