@@ -84,7 +84,7 @@ xmcmrdio cmref cmref vdd vdd sg13_lv_pmos w=7u l=0.35u ng=2 ; matches xmcmdio
 xmicmbias iicm iicm vss vss sg13_lv_nmos w=4u l=1u ng=2 ; iicm termination, one unit
 xmicmtaila icmsa iicm vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 2 units a side
 xmicmtailb icmsb iicm vss vss sg13_lv_nmos w=8u l=1u ng=4 ; matches xmicmtaila
-xrdeg1 icmsa rdeg1 vss rsil w=0.5u l=102.5u b=0 ; 17.1 kohm in 12 bars sets the loop's unity gain near 17 MHz
+xrdeg1 icmsa rdeg1 vss rsil w=0.5u l=102.5u b=0 ; 17.1 kohm in 12 bars sets the loop's unity gain near 13 MHz
 xrdeg2 rdeg1 rdeg2 vss rsil w=0.5u l=102.5u b=0 ; bar 2 of 12
 xrdeg3 rdeg2 rdeg3 vss rsil w=0.5u l=102.5u b=0 ; bar 3 of 12
 xrdeg4 rdeg3 rdeg4 vss rsil w=0.5u l=102.5u b=0 ; bar 4 of 12

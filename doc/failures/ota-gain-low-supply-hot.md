@@ -14,4 +14,4 @@ The bias block gives a fourth filtered copy of the reference (`ib_icm`, matched 
 
 A wider cascode bias diode (1.5 um against 0.5 um), which moves Vds from the input pair to the cascodes, was tried first on the schematic OTA. It left the pair at 58 mV and read 45.7 dB and 172 MHz at tt, 1.08 V, 85 C, so it was not kept.
 
-The loop bench on commit d51b87a converted at tt, 1.08 V, 85 C (`signoff sim signoff/ottava.toml loop --corner tt --at vdd=1.08 --at temp=85 -j 3`): monotonic, raw means of 0.000, 0.359 and 0.714 of full scale at 0, 50 and 100 mV, a slope ratio of 0.885 (0.899 from the corrected means), compression 0.0070 and 13 code jumps. At tt the clean-clone `.ci/run` of commit 9dc0efa read a slope ratio of 0.9635 (0.9902 corrected), compression 0.0383 and 8 code jumps, against 0.9766, 0.0463 and 10 in the run of commit c63c45c. The lower virtual grounds give the mixer's PMOS sources more drain voltage, which lowers the compression, and the raw 128-code slope sits up to about 0.05 from the corrected one (loop-slope-typical.md).
+The loop bench on commit d51b87a converted at tt, 1.08 V, 85 C (`signoff sim signoff/ottava.toml loop --corner tt --at vdd=1.08 --at temp=85 -j 3`): monotonic, raw means of 0.000, 0.359 and 0.714 of full scale at 0, 50 and 100 mV, a slope ratio of 0.885 (0.899 from the corrected means), compression 0.0070 and 13 code jumps. The 50 mV tone's jumps are 1 to 3 steps of a small limit cycle like the one at ff_hot, and the integrator stayed between -130 and +302 mV over both tones. At tt the clean-clone `.ci/run` of commit 9dc0efa read a slope ratio of 0.9635 (0.9902 corrected), compression 0.0383 and 8 code jumps, against 0.9766, 0.0463 and 10 in the run of commit c63c45c. The lower virtual grounds give the mixer's PMOS sources more drain voltage, which lowers the compression, and the raw 128-code slope sits up to about 0.05 from the corrected one (loop-slope-typical.md).
